@@ -1,0 +1,151 @@
+Architecture
+============
+
+cutloss-modulator is a first-order, single-bit, quasi-passive delta-sigma
+modulator for SKY130 at 1.8 V (1.62 V to 1.98 V, -20 C to 100 C). A 20 MHz
+host clock gives OSR 128 over a 78 kHz band. An inverter-based Gm cell turns
+the differential input into charge on sampling MOS capacitors (Cs), and a
+matched copy of the same cell turns the static reference REFP - REFN into
+charge on DAC MOS capacitors (Cdac). Both charges pass to integrating MOS
+capacitors (Ci) in phi2, and a StrongARM comparator reads the sign of
+CIP - CIN in phiR. There is no op-amp.
+
+This page is the plan as changed from the architecture of the specification.
+The changes are listed at the end.
+
+Levels and taps
+---------------
+
+All levels are fractions of VDD from one kit poly-resistor divider
+(cutloss_ref), except where noted.
+
+========  =========  ==================================================
+Net       Level      Use and load
+========  =========  ==================================================
+VCM       0.45 VDD   input common mode, output for the input driver
+REFP      0.5125 VDD DAC Gm positive input (static, gate load only)
+REFN      0.3875 VDD DAC Gm negative input (static, gate load only)
+VSCM      0.45 VDD   Gm output common-mode target (gate load only)
+VICM      0.15 VDD   integrating common-mode target (cmcomp REF input);
+                     a low-resistance divider branch (about 2 kOhm source,
+                     enabled by RST only) precharges CIP and CIN in RST
+VRS       ~0.45 VDD  reset level of Cs and Cdac, an NMOS source follower
+                     from a divider tap, decoupled, sources about
+                     130 fC a cycle; its value need not be exact
+VBN       tap        gate bias of the common-mode sinks
+========  =========  ==================================================
+
+Full scale (FS) is REFP - REFN = 0.125 VDD differential peak (225 mV at
+1.8 V). An input x is INP = VCM + x FS/2, INN = VCM - x FS/2.
+
+Phases
+------
+
+Each 50 ns cycle has three phases made by cutloss_clkgen from CLK with kit
+standard cells.
+
+=====  =============================  =======  ==============================
+Phase  Timing                         Nominal  Action
+=====  =============================  =======  ==============================
+phi1   CLK high less non-overlap      24 ns    Gm cells charge Cs and Cdac
+       (at least 22 ns)                        through bootstrapped switches;
+                                               common-mode sinks run if enabled
+phi2   pulse after CLK falls          5 ns     Cs and Cdac share charge with Ci
+       (3 to 10 ns)                            through NMOS switches; Cdac is
+                                               steered by the held decision
+phiR   rest of CLK low (>= 13 ns)     18 ns    Cs, Cdac reset to VRS; comparator
+                                               and common-mode comparator
+                                               evaluate (CKC high)
+=====  =============================  =======  ==============================
+
+Non-overlap between phases is at least 0.3 ns at every corner. When PH1 is
+low the Gm outputs of each cell are shorted (GMP to GMN, GDP to GDN) so that
+the open-circuit outputs do not rail. RST_N low holds RST high, precharges
+CIP and CIN to VICM, and clears both comparator latches. The phases keep
+running in RST.
+
+Loop
+----
+
+GMP is the charge from the inverter driven by INN, so a positive INP - INN
+raises CIP - CIN. The DAC Gm always sees REFP on DINP and REFN on DINN, so
+Cdac always takes +FS worth of differential charge. The decision Y steers
+that charge in phi2: Y = 0 passes CDP to CIP and CDN to CIN (PH2D), Y = 1
+passes CDP to CIN and CDN to CIP (PH2X). Y = 1 means CIP > CIN at the last
+evaluation, so the DAC charge is subtracted. cutloss_dac makes PH2D and PH2X
+from PH2, Y and YB with kit gates. The model is
+v(n) = c1 v(n-1) + (q_in(x) - q_dac s(n-1)) / C_i with s = 2Y - 1, and the
+density D = 2 ones/N - 1 equals x for matched Gm cells.
+
+Common mode
+-----------
+
+Cs and Cdac are reset to VRS (about 0.81 V) in every phiR, so each phi2
+carries about 70 fC a side of common-mode charge into Ci. The integrating
+common mode is held at VICM (0.15 VDD, 0.27 V at 1.8 V) by an explicit path,
+cutloss_cm:
+
+- cutloss_cmcomp, a clocked StrongARM with two input pairs a side
+  (CIP and CIN against VICM and VICM), decides in phiR whether
+  (CIP + CIN)/2 is above VICM, and its NAND latch holds the decision
+  through the next phi1.
+- When enabled, two matched saturated NMOS sinks (gate at VBN) pull CIP and
+  CIN during that phi1, about 4 uA each, while Ci is isolated from Cs and
+  Cdac. A flip-flop toggled by every enabled cycle swaps which sink pulls
+  which node, so sink mismatch alternates in sign and does not show as a
+  steady offset. The sinks are high-impedance, so their differential leak
+  is set by their output conductance.
+
+Sampling and DAC MOSCAPs are nfet_01v8 devices (gate = node, source, drain
+and body at VSS). In phi1 they sit near 0.81 V in inversion (about
+7.3 fF/um2); in phi2 they end at VICM, in depletion and weak inversion
+(about 3 fF/um2), so the charge left behind on each transfer, and the loss
+per cycle, falls by about 2.3 times against a MIM capacitor of equal phi1
+capacitance. Ci is a pfet_01v8 MOSCAP (gate = CIP or CIN, source, drain and
+n-well at VDD) in strong inversion at VICM, 7.5 pF a side. The comparator
+has a PMOS input pair for its 0.27 V input common mode. The phi2 switches
+are NMOS with their gates at VDD and pass easily at VICM.
+
+Blocks and ports
+----------------
+
+==============  =============================================================  ==================================================
+Cell            Ports                                                          Function
+==============  =============================================================  ==================================================
+cutloss_clkgen  VDD VSS CLK RST_N PH1 PH1B PH2 PH2B PHR PHRB CKC RST           phases, kit standard cells
+cutloss_bootsw  VDD VSS PH PHB IN OUT                                          bootstrapped NMOS switch, four on PH1
+cutloss_gm      VDD VSS INP INN VSCM OUTP OUTN CMO CMI                         inverter Gm, degenerated, CM loop
+                                                                               (CMO joined to CMI in the core, split
+                                                                               only to break the loop)
+cutloss_moscap  VDD VSS CSP CSN CDP CDN CIP CIN                                Cs, Cdac and Ci arrays
+cutloss_ih_core VDD VSS INP INN DINP DINN VSCM GMP GMN GDP GDN CSP CSN CDP CDN  two Gm cells and the MOSCAP arrays
+                CIP CIN
+cutloss_ih_sw   VDD VSS PH1 PH1B PH2 PH2D PH2X PHR PHRB RST GMP GMN GDP GDN    phi2 transfer and steering, phiR reset,
+                CSP CSN CDP CDN CIP CIN VRS VICM                               Gm output shorts, RST precharge
+cutloss_dac     VDD VSS PH2 Y YB PH2D PH2X                                     steering of the phi2 DAC transfer
+cutloss_ref     VDD VSS RST VCM REFP REFN VSCM VICM VRS VBN                    divider, VRS follower, RST branch
+cutloss_comp    VDD VSS CKC PH1 RST INP INN Y YB BS                            StrongARM, NAND latch, BS retimed at PH1
+cutloss_cmcomp  VDD VSS CKC RST INP INN REF Y                                  common-mode StrongARM and latch
+cutloss_cm      VDD VSS PH1 RST EN CIP CIN VBN                                 switched sinks with swap flip-flop
+cutloss_ih      (upper) core, switches, bootstrapped switches                  included, not listed
+cutloss_mod     VDD VSS INP INN CLK RST_N VCM BS                               top, included, not listed
+==============  =============================================================  ==================================================
+
+Changes from the architecture of the specification
+--------------------------------------------------
+
+1. DAC steering moved from the DAC Gm inputs to the phi2 transfer. The
+   DAC Gm inputs are static at REFP and REFN, so the divider never
+   recharges the Gm input capacitance (several hundred fF) when the
+   decision changes, which would otherwise give a pattern-dependent
+   reference error. The offset of the DAC Gm then becomes a small gain
+   error. cutloss_dac makes the gated phi2 pulses, and cutloss_ih_sw
+   carries four DAC transfer switches instead of two.
+2. The integrating common mode is held at 0.15 VDD by a clocked
+   common-mode comparator and chopped NMOS sinks running in phi1
+   (cutloss_cmcomp, cutloss_cm), with a switched low-resistance divider
+   branch precharging Ci during RST.
+3. Cs and Cdac are reset to VRS in phiR, and the Gm outputs are shorted
+   while PH1 is low.
+4. cutloss_ref gains RST, VRS and VBN ports, cutloss_gm gains the loop
+   break ports CMO and CMI, and cutloss_comp gains PH1 for the BS retiming.
