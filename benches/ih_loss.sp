@@ -1,0 +1,80 @@
+* ih_loss: loss per cycle of the integrate-and-hold, MOSCAP arrays against MIM
+.param vdd=1.8
+.include cells/cutloss_ih_core.spice
+.include cells/cutloss_ih.spice
+.include benches/ih_fixture.spice
+
+* MIM REFERENCE ARRAYS
+* Kit MIM capacitors of the phi1 capacitance of the sampling and DAC MOSCAPs (75 fF),
+* the integrating MOSCAPs unchanged.
+.subckt moscap_mim VDD VSS CSP CSN CDP CDN CIP CIN
+XCsp CSP VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+XCsn CSN VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+XCdp CDP VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+XCdn CDN VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+XCip VDD CIP VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=16 ad=18.56 as=18.56 pd=128.58 ps=128.58
+XCin VDD CIN VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=16 ad=18.56 as=18.56 pd=128.58 ps=128.58
+.ends moscap_mim
+
+.subckt ih_mim VDD VSS INP INN DINP DINN VSCM VRS VICM VBN PH1 PH1B PH2 PH2D PH2X PHR PHRB CKC RST CIPX CINX CIP CIN
+Xsignal VDD VSS INP INN VSCM GMP GMN CMS CMS cutloss_gm
+Xdac VDD VSS DINP DINN VSCM GDP GDN CMD CMD cutloss_gm
+Xarrays VDD VSS CSP CSN CDP CDN CIP CIN moscap_mim
+Xsample_p VDD VSS PH1 PH1B GMP CSP cutloss_bootsw
+Xsample_n VDD VSS PH1 PH1B GMN CSN cutloss_bootsw
+Xdac_p VDD VSS PH1 PH1B GDP CDP cutloss_bootsw
+Xdac_n VDD VSS PH1 PH1B GDN CDN cutloss_bootsw
+Xswitches VDD VSS PH1 PH1B PH2 PH2D PH2X PHR PHRB RST GMP GMN GDP GDN CSP CSN CDP CDN CIPX CINX VRS VICM cutloss_ih_sw
+Xcmcomp VDD VSS CKC RST CIP CIN VICM ENABLE cutloss_cmcomp
+Xsinks VDD VSS PH1 RST ENABLE CIP CIN VBN cutloss_cm
+Cwgmp GMP VSS 4f
+Cwgmn GMN VSS 4f
+Cwgdp GDP VSS 4f
+Cwgdn GDN VSS 4f
+Cwcsp CSP VSS 3f
+Cwcsn CSN VSS 3f
+Cwcdp CDP VSS 3f
+Cwcdn CDN VSS 3f
+Cwcip CIP VSS 15f
+Cwcin CIN VSS 15f
+.ends ih_mim
+
+.subckt mim_fixture VDD VSS CLK RST_N INP INN PH1 PH2 CIP CIN VCM
+Xphases VDD VSS CLK RST_N PH1 PH1B PH2 PH2B PHR PHRB CKC RST cutloss_clkgen
+Xlevels VDD VSS RST VCM REFP REFN VSCM VICM VRS VBN cutloss_ref
+Xih VDD VSS INP INN VCM VCM VSCM VRS VICM VBN PH1 PH1B PH2 PH2D PH2X PHR PHRB CKC RST CIP CIN CIP CIN ih_mim
+Xcomp VDD VSS CKC PH1 RST CIP CIN Y YB BS cutloss_comp
+Xsteer VDD VSS PH2 Y YB PH2D PH2X cutloss_dac
+.ends mim_fixture
+
+Vvdd VDD 0 PWL(0 0 40n {vdd})
+Vclk CLKS 0 PULSE(0 {vdd} 1n 0.2n 0.2n 24.8n 50n)
+Rclk CLKS CLK 50
+Vrst RSTS 0 PWL(0 0 200n 0 200.2n {vdd})
+Rrst RSTS RST_N 50
+
+* FULL-SCALE DC INPUT FOR 20 CYCLES, THEN ZERO
+* The integrators charge open loop, then decay by the loss alone. Both share one driver.
+Vinp INPS 0 PWL(0 {0.5125*vdd} 1011n {0.5125*vdd} 1012n {0.45*vdd})
+Vinn INNS 0 PWL(0 {0.3875*vdd} 1011n {0.3875*vdd} 1012n {0.45*vdd})
+Rinp INPS INP 1k
+Rinn INNS INN 1k
+Cinp INP 0 2p
+Cinn INN 0 2p
+
+Xmoscap VDD 0 CLK RST_N INP INN PH1 PH2 CIP CIN CIP CIN VCM ih_fixture
+Xmim VDD 0 CLK RST_N INP INN PH1M PH2M CIPM CINM VCMM mim_fixture
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save ph2 ph2m cip cin cipm cinm
+tran 0.1n 4.06u 1.1u uic
+wrdata loss_moscap.txt v(ph2) v(cip) v(cin)
+let ph2 = v(ph2m)
+let cip = v(cipm)
+let cin = v(cinm)
+wrdata loss_mim.txt ph2 cip cin
+.endc
+.end

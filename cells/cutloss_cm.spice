@@ -1,0 +1,26 @@
+.subckt cutloss_cm VDD VSS PH1 RST EN CIP CIN VBN
+
+* SINKS
+* Saturated LVT devices, about 8 uA each at VBN, so their differential leak is only gds.
+XsinkA DRAINA VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XsinkB DRAINB VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* SWAP FLIP-FLOP
+* Toggles at the end of every enabled phi1, so each sink alternates between CIP and CIN.
+Xrstb RST VSS VSS VDD VDD RSTB sky130_fd_sc_hd__inv_1
+Xclock PH1 EN VSS VSS VDD VDD TOGGLE sky130_fd_sc_hd__nand2_1
+Xswap TOGGLE SWAPB RSTB VSS VSS VDD VDD SWAP sky130_fd_sc_hd__dfrtp_1
+Xswapb SWAP VSS VSS VDD VDD SWAPB sky130_fd_sc_hd__inv_1
+
+* SWITCH DRIVES
+Xdirect PH1 EN SWAPB VSS VSS VDD VDD DIRECT sky130_fd_sc_hd__and3_1
+Xcrossed PH1 EN SWAP VSS VSS VDD VDD CROSSED sky130_fd_sc_hd__and3_1
+
+* SWITCHES
+* Minimum devices pass easily at VICM and add little junction to the integrating nodes.
+XAp CIP DIRECT DRAINA VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XBn CIN DIRECT DRAINB VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XAn CIN CROSSED DRAINA VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XBp CIP CROSSED DRAINB VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+.ends cutloss_cm

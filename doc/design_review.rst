@@ -1,0 +1,92 @@
+Design review
+=============
+
+The plan was read by reviewers who had no part in it and were given only the
+requirements and the plan. Each row below is a fault they showed with a
+concrete case, the fix we took, and the run that covers it. Runs named here
+are schematic runs of `signoff` on signoff/cutloss.toml unless the row says
+otherwise. Where a covering run is not built yet, the row says so and the
+item is in signoff/pending.
+
+First review of the plan
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 30 8 25 15
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - Density error divided out the full-scale error
+     - A two-point gain fit read near zero while D was 0.024 off at x = 0.5, and a swapped loop sign passed
+     - serious
+     - density_error is abs(D - x) against nominal full scale with the sign fixed, and the DAC charge passes through a matched copy of the Gm cell from the divider
+     - function_tt, density_error, measurement test with a swapped-sign bitstream
+   * - phiR vanished at ss_cold
+     - An 11 ns phi2 from delay cells stretched to 20 to 23 ns and left about 1 ns of phiR
+     - serious
+     - phi2 is a short pulse (3 to 10 ns) and phiR takes the rest of CLK low, at least 13 ns
+     - clkgen bench at every corner, every block bench clocked through cutloss_clkgen
+   * - Integrating common mode settled where the technique does nothing
+     - With no explicit path VICM settled near 0.91 V, both arrays stayed in inversion and lambda was 4.7 %
+     - serious
+     - VICM is held at 0.15 VDD by a clocked common-mode comparator and chopped NMOS sinks (cutloss_cmcomp, cutloss_cm), and Ci is sized for lambda of at most 2 % without the technique
+     - ih_loss (loss_moscap against loss_mim), VICM printed by modulator_dc
+   * - Counting started before the common mode settled
+     - Ci was 45 mV past threshold at cycle 32 at ss_cold
+     - serious
+     - RST_N precharges CIP and CIN to VICM through a low-resistance branch of the divider that conducts only in RST
+     - modulator_dc with exactly four reset cycles, VICM at cycles 33 and 288
+   * - Gm inverter had no headroom at ss_cold
+     - Vtn + abs(Vtp) with standard devices exceeded 1.62 V
+     - serious
+     - LVT devices on both halves, no enable device in the stack, input common mode 0.45 VDD, full scale 0.125 VDD
+     - ih_thd at ss_cold, headroom note in the Gm cell
+   * - phi2 switches were off at the integrating common mode
+     - At VICM near 0.8 V neither device of a transmission gate conducted at ss_cold
+     - serious
+     - VICM is now 0.15 VDD, so NMOS phi2 switches with their gates at VDD pass easily
+     - ih_loss and modulator_dc at ss_cold
+   * - Offset was neither budgeted nor simulated
+     - Gm trip-point mismatch and comparator offset would fail 0.02 FS at x = 0 in about one case in three
+     - serious
+     - offset budget of 0.01 FS one sigma, and a 10-seed modulator_dc run at x = 0 as a recorded make target
+     - not built yet (pending: offset_mismatch)
+   * - One modulator run would take about 20 minutes
+     - A 96-stage delay line gave about 2000 time points a cycle
+     - serious
+     - a short delay chain, the five DC points as separate runs, and the CPU time of one run recorded
+     - CPU time in the README
+   * - The counting window used up the model agreement
+     - Integrator state at the window ends moves D by up to one count in each run
+     - serious
+     - the model starts from the transistor run's integrator state at cycle 33
+     - not built yet (pending: model)
+   * - The charge probe counted the bootstrap network
+     - About 4.6 fF times the input voltage was drawn by the bootstrap capacitor
+     - serious
+     - the probes now sit between the phi2 switches and Ci, so they count only the charge that reaches the integrator
+     - ih_thd, ih_psrr
+   * - Ci of 3 pF gave lambda over 2 %
+     - Switch junctions and wiring raised lambda to 2.1 to 2.8 %
+     - minor
+     - Ci is 7.5 pF a side, over 50 times the phi2 capacitance of Cs and Cdac with parasitics
+     - ih_loss
+   * - gm_cm_loop on the bare core saw only pin parasitics
+     - The loop was stable only because nothing loaded it
+     - minor
+     - the bench loads the Gm cell with its real switches and MOSCAPs in each condition
+     - gm_cm_loop
+   * - Model put all noise at the quantizer
+     - Input-referred noise is shaped differently from comparator noise
+     - minor
+     - input-referred charge noise enters with q_in and only comparator noise at the quantizer
+     - not built yet (pending: model)
+   * - Crossings left out ff at 100 C and 1.62 V and passives crossed against transistors
+     - The crossing list missed two cases the ranges allow
+     - minor
+     - both are on the list of crossings run before the corners close
+     - not run yet (pending: crossings)

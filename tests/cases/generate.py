@@ -1,0 +1,292 @@
+#!/usr/bin/env python3
+import math
+import shutil
+from pathlib import Path
+
+import numpy as np
+
+CASES = Path(__file__).resolve().parent
+PERIOD = 50e-9
+START = 5e-9
+VDD = 1.8
+
+# MODULATOR
+MOD_XIN = 0.25
+MOD_CYCLES = 300
+SHORT_CYCLES = 40
+BASE_CURRENT = 50e-6       # drawn outside phi1
+PHASE1_CURRENT = 250e-6    # drawn in phi1
+WINDOW_SUPPLY = 142e-6     # exact mean of one cycle at these currents
+VICM_START = 0.20
+VICM_SLOPE = 5e3           # V/s
+
+# INTEGRATE-AND-HOLD
+Q_COMMON = 70e-15
+THD_AMPLITUDE = 200e-15
+THD_OFFSET = 5e-15
+THD_HARMONICS = {2: -56.0, 3: -46.0}
+THD_OUTSIDE = {13: -40.0}  # beyond the 10th harmonic, so it is never counted
+THD_LEAD = 6
+PSRR_GAIN = 2e-15          # C/mV
+PSRR_CAL_MV = 10.0
+PSRR_DB = 35.0
+PSRR_LEAD = 10
+TAIL_SHARE = 0.2           # charge arriving after PH2 falls
+
+# COMMON-MODE LOOP
+LOOP_GAIN = 1000.0
+LOOP_POLE = 1e4
+LOOP_SECOND_POLES = {"hold": 8e6, "reset_signal": 2e7}
+
+# INTEGRATOR LOSS
+LOSS = {"moscap": 0.012, "mim": 0.028}
+LOSS_START = 0.1
+LOSS_KICK = 0.02           # added between transfers, seen only at PH2 rising edges
+LOSS_CYCLES = 40
+
+
+def write_record(path, names, columns):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    rows = np.column_stack(columns)
+    with path.open("w") as handle:
+        handle.write(" ".join(f"{name:<15}" for name in names) + "\n")
+        for row in rows:
+            handle.write(" ".join(f"{value:.9g}" for value in row) + "\n")
+
+
+def first_order_bits(xin, cycles):
+    """Bits of an ideal first-order loop, cycle 1 first."""
+    state, feedback, bits = 0.0, -1.0, []
+    for _ in range(cycles):
+        state += xin - feedback
+        feedback = 1.0 if state >= 0 else -1.0
+        bits.append(feedback > 0)
+    return bits
+
+
+def supply_scale(cycle):
+    """Phi1 current multiplier outside the measured window, so a wrong window shows."""
+    if cycle < 33:
+        return 2.0
+    if cycle > 288:
+        return 3.0
+    return 1.0
+
+
+def modulator_record(bits, with_vdd=True):
+    time, clock, stream, current = [0.0], [0.0], [0.0], [-BASE_CURRENT]
+    offsets = np.array([0.0, 1.0, 2.0, 24.0, 25.0]) * 1e-9
+
+    # BS is high only around the falling CLK edge of a one, so a rising-edge sample always reads zero.
+    # The supply current is flat at every rising CLK edge, so the window mean is exact.
+    for cycle, bit in enumerate(bits, start=1):
+        start = START + (cycle - 1) * PERIOD
+        draw = -supply_scale(cycle) * PHASE1_CURRENT
+        time += list(start + offsets)
+        clock += [0.0, VDD, VDD, VDD, 0.0]
+        stream += [0.0, 0.0, 0.0, VDD * bit, VDD * bit]
+        current += [-BASE_CURRENT, -BASE_CURRENT, draw, draw, -BASE_CURRENT]
+    time.append(START + len(bits) * PERIOD)
+    clock.append(0.0)
+    stream.append(0.0)
+    current.append(-BASE_CURRENT)
+    columns = [time, clock, stream, current]
+    names = ["time", "v(clk)", "v(bs)", "i(vdd)"]
+    if with_vdd:
+        columns.append(np.full(len(time), VDD))
+        names.append("v(vdd)")
+    return names, columns
+
+
+def vicm_record(cycles):
+    time = np.arange(0.0, START + (cycles + 1) * PERIOD, 500e-9)
+    common = VICM_START + VICM_SLOPE * time
+    return ["time", "v(cip)", "v(cin)"], [time, common + 0.05, common - 0.05]
+
+
+def charge_record(charges):
+    """PH1, PH2 and probe currents for one differential charge per cycle."""
+    time, phase1, phase2, probe_p, probe_n = [0.0], [0.0], [0.0], [0.0], [0.0]
+    offsets = np.array([0, 1, 24, 25, 26, 27, 28, 30, 31, 32, 34, 40]) * 1e-9
+    main_shape = np.array([0, 0, 0, 0, 0, 0, 1, 1, 0, 0, 0, 0]) / 3e-9
+    tail_shape = np.array([0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 1, 0]) / 4e-9
+    for cycle, charge in enumerate(charges):
+        start = START + cycle * PERIOD
+        time += list(start + offsets)
+        phase1 += [0, VDD, VDD, 0, 0, 0, 0, 0, 0, 0, 0, 0]
+        phase2 += [0, 0, 0, 0, 0, VDD, VDD, VDD, VDD, 0, 0, 0]
+        for probe, side in ((probe_p, Q_COMMON + charge / 2), (probe_n, Q_COMMON - charge / 2)):
+            probe += list(side * ((1 - TAIL_SHARE) * main_shape + TAIL_SHARE * tail_shape))
+
+    # closing PH1 edge completes the last transfer
+    end = START + len(charges) * PERIOD
+    time += [end, end + 1e-9, end + 2e-9]
+    phase1 += [0, VDD, VDD]
+    phase2 += [0, 0, 0]
+    probe_p += [0, 0, 0]
+    probe_n += [0, 0, 0]
+    names = ["time", "v(ph1)", "v(ph2)", "i(vprobep)", "i(vproben)"]
+    return names, [time, phase1, phase2, probe_p, probe_n]
+
+
+def thd_charges():
+    index = np.arange(THD_LEAD + 64)
+    phase = 2 * np.pi * 3 * index / 64
+    q = np.sin(phase)
+    for order, level in {**THD_HARMONICS, **THD_OUTSIDE}.items():
+        q += 10 ** (level / 20) * np.sin(order * phase + 0.3 * order)
+    q = THD_OFFSET + THD_AMPLITUDE * q
+    q[:THD_LEAD] = 3e-12 * (-1.0) ** index[:THD_LEAD]
+    return q
+
+
+def thd_expected():
+    return 10 * math.log10(sum(10 ** (level / 10) for level in THD_HARMONICS.values()))
+
+
+def spur_charges():
+    index = np.arange(64)
+    return THD_AMPLITUDE * (np.sin(2 * np.pi * 3 * index / 64) + 1.5 * np.sin(2 * np.pi * 5 * index / 64))
+
+
+def psrr_ripple_charge():
+    return PSRR_GAIN * PSRR_CAL_MV * 10 ** (-PSRR_DB / 20)
+
+
+def psrr_charges():
+    index = np.arange(PSRR_LEAD + 80)
+    q = PSRR_GAIN * PSRR_CAL_MV * np.sin(2 * np.pi * 7 * index / 80 + 0.4)
+    q += psrr_ripple_charge() * np.sin(2 * np.pi * 4 * index / 80 + 1.1)
+    q[:PSRR_LEAD] = 1e-12
+    return q - 2e-15
+
+
+def loop_frequencies(stop=1e9):
+    return np.logspace(3, math.log10(stop), int(round(40 * (math.log10(stop) - 3))) + 1)
+
+
+def two_pole(frequency, gain, first, second):
+    s = 1j * frequency
+    return gain / ((1 + s / first) * (1 + s / second))
+
+
+def loop_record(ratio, frequency):
+    return ["frequency", "l", "l"], [frequency, ratio.real, ratio.imag]
+
+
+def loss_record(loss, cycles=LOSS_CYCLES, offset=0.0):
+    """CIP and CIN around a decay that settles inside each PH2 pulse."""
+    after = LOSS_START * (1 - loss) ** np.arange(cycles - 2) - offset
+    after = np.concatenate(([1.5 * LOSS_START, 1.3 * LOSS_START], after))
+    time, phase2, differential = [0.0], [0.0], [after[0] + LOSS_KICK]
+    offsets = np.array([26, 27, 31, 32, 33]) * 1e-9
+    previous = after[0]
+    for cycle, value in enumerate(after):
+        start = START + cycle * PERIOD
+        time += list(start + offsets)
+        phase2 += [0, VDD, VDD, 0, 0]
+        before = previous + LOSS_KICK if cycle else after[0] + LOSS_KICK
+        differential += [before, before, value, value, value + LOSS_KICK]
+        previous = value
+    time.append(START + cycles * PERIOD)
+    phase2.append(0.0)
+    differential.append(after[-1] + LOSS_KICK)
+    differential = np.array(differential)
+    return ["time", "v(ph2)", "v(cip)", "v(cin)"], [time, phase2, 0.27 + differential / 2, 0.27 - differential / 2]
+
+
+# CORRUPTIONS
+
+def drop_column(path, name):
+    lines = path.read_text().splitlines()
+    position = lines[0].split().index(name)
+    kept = [" ".join(field for i, field in enumerate(line.split()) if i != position) for line in lines]
+    path.write_text("\n".join(kept) + "\n")
+
+
+def garble(path, kind):
+    lines = path.read_text().splitlines()
+    middle = len(lines) // 2
+    fields = lines[middle].split()
+    if kind == "garbled":
+        fields[1] = fields[1][:-1] + "x"
+    elif kind == "nan":
+        fields[-1] = "nan"
+    elif kind == "truncated":
+        lines = lines[:middle]
+        fields = fields[: len(fields) // 2]
+    lines[middle:middle + 1] = [" ".join(fields)]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def broken_set(folder, source, files, column, kinds=("missing_column", "garbled")):
+    """Copies of a good case with one defect each."""
+    for kind in kinds:
+        target = folder / kind
+        target.mkdir(parents=True, exist_ok=True)
+        for name in files:
+            shutil.copy(source / name, target / name)
+        if kind == "missing_column":
+            drop_column(target / files[-1], column)
+        else:
+            garble(target / files[-1], kind)
+
+
+def main():
+    for folder in ("modulator", "ih_thd", "ih_psrr", "gm_cm_loop", "ih_loss"):
+        shutil.rmtree(CASES / folder, ignore_errors=True)
+
+    # MODULATOR
+    bits = first_order_bits(MOD_XIN, MOD_CYCLES)
+    write_record(CASES / "modulator/x025/mod.txt", *modulator_record(bits))
+    write_record(CASES / "modulator/x025/vicm.txt", *vicm_record(MOD_CYCLES))
+    short = first_order_bits(MOD_XIN, SHORT_CYCLES)
+    write_record(CASES / "modulator/short/mod.txt", *modulator_record(short, with_vdd=False))
+    write_record(CASES / "modulator/short/vicm.txt", *vicm_record(SHORT_CYCLES))
+    write_record(CASES / "modulator/missing_file/mod.txt", *modulator_record(short, with_vdd=False))
+    broken_set(CASES / "modulator", CASES / "modulator/short", ["vicm.txt", "mod.txt"], "v(bs)",
+               ("missing_column", "garbled", "nan", "truncated"))
+
+    # INTEGRATE-AND-HOLD
+    write_record(CASES / "ih_thd/sine/charge.txt", *charge_record(thd_charges()))
+    write_record(CASES / "ih_thd/spur/charge.txt", *charge_record(spur_charges()))
+    write_record(CASES / "ih_thd/short/charge.txt", *charge_record(thd_charges()[:60]))
+    broken_set(CASES / "ih_thd", CASES / "ih_thd/sine", ["charge.txt"], "i(vproben)")
+    names, columns = charge_record(psrr_charges())
+    names[3:] = ["vprobep#branch", "vproben#branch"]
+    write_record(CASES / "ih_psrr/tones/psrr.txt", names, columns)
+    broken_set(CASES / "ih_psrr", CASES / "ih_psrr/tones", ["psrr.txt"], "v(ph1)")
+
+    # COMMON-MODE LOOP
+    frequency = loop_frequencies()
+    for case, order in (("ordered", ("hold", "reset_signal")), ("swapped", ("reset_signal", "hold"))):
+        for condition, poles in zip(("hold", "reset_signal"), order):
+            ratio = two_pole(frequency, LOOP_GAIN, LOOP_POLE, LOOP_SECOND_POLES[poles])
+            write_record(CASES / f"gm_cm_loop/{case}/loop_{condition}.txt", *loop_record(ratio, frequency))
+    second = LOOP_SECOND_POLES["reset_signal"]
+    write_record(CASES / "gm_cm_loop/below_one/loop_signal.txt",
+                 *loop_record(two_pole(frequency, 0.5, LOOP_POLE, second), frequency))
+    narrow = loop_frequencies(1e6)
+    write_record(CASES / "gm_cm_loop/never_falls/loop_signal.txt",
+                 *loop_record(two_pole(narrow, LOOP_GAIN, LOOP_POLE, second), narrow))
+    write_record(CASES / "gm_cm_loop/inverted/loop_signal.txt",
+                 *loop_record(-two_pole(frequency, LOOP_GAIN, LOOP_POLE, second), frequency))
+    broken_set(CASES / "gm_cm_loop", CASES / "gm_cm_loop/ordered", ["loop_hold.txt", "loop_reset_signal.txt"], "l")
+
+    # INTEGRATOR LOSS
+    for name, loss in LOSS.items():
+        names, columns = loss_record(loss)
+
+        # bare node names, as ngspice writes vectors made by let
+        if name == "mim":
+            names = ["time", "ph2", "cip", "cin"]
+        write_record(CASES / f"ih_loss/decay/loss_{name}.txt", names, columns)
+        write_record(CASES / f"ih_loss/short/loss_{name}.txt", *loss_record(loss, cycles=5))
+        write_record(CASES / f"ih_loss/sign_change/loss_{name}.txt", *loss_record(loss, offset=0.08))
+    write_record(CASES / "ih_loss/missing_file/loss_moscap.txt", *loss_record(LOSS["moscap"]))
+    broken_set(CASES / "ih_loss", CASES / "ih_loss/decay", ["loss_moscap.txt", "loss_mim.txt"], "cin",
+               ("missing_column", "garbled", "nan", "truncated"))
+
+
+if __name__ == "__main__":
+    main()
