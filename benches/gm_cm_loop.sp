@@ -4,12 +4,12 @@
 
 * ONE GM CELL WITH ITS REAL LOADS
 * The loop is broken between CMO and CMI: a large inductor closes it at DC and a large
-* capacitor drives CMI at AC. Two idle PMOS gates on CMO stand in for the degeneration
+* capacitor drives CMI at AC. Two idle PMOS gates on CMO stand in for the injection
 * gates that CMI carries in the circuit.
-.subckt loopring VDD VSS INP INN VSCM VRS VICM PH1 PH1B DIFF CMI CMO
+.subckt loopring VDD VSS INP INN VSCM VRS VICM PH1 PH1B CMI CMO diff=0
 Xgm VDD VSS INP INN VSCM OUTP OUTN CMO CMI cutloss_gm
-Xgatep VDD CMO VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xgaten VDD CMO VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xgatep VSCM CMO VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xgaten VSCM CMO VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 Xswp VDD VSS PH1 PH1B OUTP CSP cutloss_bootsw
 Xswn VDD VSS PH1 PH1B OUTN CSN cutloss_bootsw
 Xshorts VDD VSS PH1 PH1B 0 0 0 PHR PHRB 0 OUTP OUTN GDP GDN CSP CSN CDP CDN VICM VICM VRS VICM cutloss_ih_sw
@@ -24,7 +24,7 @@ Cwp OUTP VSS 4f
 Cwn OUTN VSS 4f
 * end-of-phi1 differential level held at DC only
 Ldiff OUTP HOLD 1e9
-Vdiff HOLD OUTN DC {DIFF}
+Vdiff HOLD OUTN DC {diff}
 Lbreak CMO CMI 1e9
 .ends loopring
 
@@ -43,10 +43,10 @@ Vrefn REFN 0 {(0.45-fs/2)*vdd}
 * reset: PH1 high, outputs on the sampling MOSCAPs at their reset level
 * phi1end: PH1 high, full-scale input as the DAC cell always has, outputs held 0.32 V
 * apart as at the end of phi1
-Xopen_signal VDD 0 VCM VCM VSCM VRS VICM LO HI 0 CMI1 CMO1 loopring
-Xreset_signal VDD 0 VCM VCM VSCM VRS VICM HI LO 0 CMI2 CMO2 loopring
-Xphi1end VDD 0 REFP REFN VSCM VRS VICM HI LO 0.32 CMI3 CMO3 loopring
-Xopen_dac VDD 0 REFP REFN VSCM VRS VICM LO HI 0 CMI4 CMO4 loopring
+Xopen_signal VDD 0 VCM VCM VSCM VRS VICM LO HI CMI1 CMO1 loopring diff=0
+Xreset_signal VDD 0 VCM VCM VSCM VRS VICM HI LO CMI2 CMO2 loopring diff=0
+Xphi1end VDD 0 REFP REFN VSCM VRS VICM HI LO CMI3 CMO3 loopring diff=0.32
+Xopen_dac VDD 0 REFP REFN VSCM VRS VICM LO HI CMI4 CMO4 loopring diff=0
 Vac1 AC1 0 DC 0 AC 1
 Vac2 AC2 0 DC 0 AC 1
 Vac3 AC3 0 DC 0 AC 1

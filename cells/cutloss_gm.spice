@@ -1,24 +1,32 @@
 .subckt cutloss_gm VDD VSS INP INN VSCM OUTP OUTN CMO CMI
 
 * SIGNAL HALVES
-* Long LVT devices keep gm near 6 uS a half and leave headroom at 1.62 V.
-XPp OUTP INN SPp VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Long LVT devices give about 4.5 uS a half and leave headroom at 1.62 V. The PMOS is
+* the weaker device at every corner, and the injection devices make up the difference.
+XPp OUTP INN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XNp OUTP INN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPn OUTN INP SPn VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPn OUTN INP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XNn OUTN INP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* TRIODE DEGENERATION, COMMON-MODE CONTROL
-XDp SPp CMI VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XDn SPn CMI VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* COMMON-MODE INJECTION
+* Half the sense diode, so the loop crosses over below the diode pole with only
+* parasitic load on the outputs.
+XIp OUTP CMI VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XIn OUTN CMI VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * COMMON-MODE SENSE AMPLIFIER
-* Gate-input sensing, so the outputs carry no resistive load.
-XS1 SENSE OUTP TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XS2 SENSE OUTN TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XR1 CMO VSCM TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XR2 CMO VSCM TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XLs SENSE SENSE VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XLc CMO CMO VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XT TAIL VSCM VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Gate-input sensing, so the outputs carry no resistive load. Long sense devices keep
+* their gm, and the loop gain, low.
+XS1 SENSE OUTP TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XS2 SENSE OUTN TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XR1 CMO VSCM TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XR2 CMO VSCM TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XLs SENSE SENSE VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XLc CMO CMO VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* SENSE TAIL
+* Same device and gate level as the signal NMOS, so the injection range tracks the
+* current it must balance.
+XT TAIL VSCM VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 .ends cutloss_gm
