@@ -70,7 +70,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save ph2 ph2m cip cin cipm cinm
-tran 0.1n 4.06u 1.1u uic
+tran 1n 4.06u 1.1u uic
 wrdata loss_moscap.txt v(ph2) v(cip) v(cin)
 let ph2 = v(ph2m)
 let cip = v(cipm)

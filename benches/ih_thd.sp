@@ -29,7 +29,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save ph1 ph2 vprobep#branch vproben#branch
-tran 0.1n 4.06u 0 uic
+tran 1n 4.06u 0 uic
 wrdata charge.txt v(ph1) v(ph2) vprobep#branch vproben#branch
 .endc
 .end

@@ -1,9 +1,10 @@
 .subckt cutloss_cm VDD VSS PH1 RST EN CIP CIN VBN
 
 * SINKS
-* Saturated LVT devices, about 8 uA each at VBN, so their differential leak is only gds.
-XsinkA DRAINA VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XsinkB DRAINB VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Twice the VBN reference, about 5 uA each, wide so that they run in weak inversion and stay
+* saturated at VICM, where their differential leak is only a small gds.
+XsinkA DRAINA VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XsinkB DRAINB VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * SWAP FLIP-FLOP
 * Toggles at the end of every enabled phi1, so each sink alternates between CIP and CIN.

@@ -1,7 +1,7 @@
 .subckt cutloss_ref VDD VSS RST VCM REFP REFN VSCM VICM VRS VBN
 
 * MAIN DIVIDER
-* Taps from VSS, in units of 1/80 VDD: VICM 12, REFN 31, VCM 36, VBN 38, REFP 41, VRSG 69.
+* Taps from VSS, in units of 1/80 VDD: VICM 12, REFN 31, VCM 36, REFP 41, VRSG 69.
 XRU01 VSS t1 VSS sky130_fd_pr__res_high_po_0p69 l=4.8  $ unit of 2.8k, 80 units carry 8 uA
 XRU02 t1 t2 VSS sky130_fd_pr__res_high_po_0p69 l=4.8
 XRU03 t2 t3 VSS sky130_fd_pr__res_high_po_0p69 l=4.8
@@ -39,8 +39,8 @@ XRU34 t33 t34 VSS sky130_fd_pr__res_high_po_0p69 l=4.8
 XRU35 t34 t35 VSS sky130_fd_pr__res_high_po_0p69 l=4.8
 XRU36 t35 VCM VSS sky130_fd_pr__res_high_po_0p69 l=4.8
 XRU37 VCM t37 VSS sky130_fd_pr__res_high_po_0p69 l=4.8
-XRU38 t37 VBN VSS sky130_fd_pr__res_high_po_0p69 l=4.8
-XRU39 VBN t39 VSS sky130_fd_pr__res_high_po_0p69 l=4.8
+XRU38 t37 t38 VSS sky130_fd_pr__res_high_po_0p69 l=4.8
+XRU39 t38 t39 VSS sky130_fd_pr__res_high_po_0p69 l=4.8
 XRU40 t39 t40 VSS sky130_fd_pr__res_high_po_0p69 l=4.8
 XRU41 t40 REFP VSS sky130_fd_pr__res_high_po_0p69 l=4.8
 XRU42 REFP t42 VSS sky130_fd_pr__res_high_po_0p69 l=4.8
@@ -92,11 +92,17 @@ XCN VDD REFN VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps
 XCI1 VDD VICM VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 1 pF in two, to VDD like Ci
 XCI2 VDD VICM VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
+* SINK BIAS
+* A resistor-fed diode, so the common-mode sinks mirror a current that follows VDD/R and stay
+* saturated at VICM. A divider tap would put them in triode, where they leak differential charge.
+XRB VDD VBN VSS sky130_fd_pr__res_high_po_0p35 l=600  $ 0.6 MOhm, 2.5 uA at tt
+XMB VBN VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ wide, so the sinks it sets run in weak inversion
+
 * VRS FOLLOWER
-* The sink is biased from VBN so that its current rises at fast and hot corners, where the follower
-* threshold falls. This keeps the loaded VRS within 0.4 to 0.5 VDD.
+* The sink mirrors the VBN reference, and its current rises at fast and hot corners, where the
+* follower threshold falls. This keeps the loaded VRS within 0.4 to 0.5 VDD.
 XMF VDD VRSG VRS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ about 0.67 V Vgs at 1 uA
-XMS VRS VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ about 1 uA sink
+XMS VRS VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ an eighth of the reference
 XCR1 VSS VRS VSS VSS sky130_fd_pr__nfet_01v8 w=8.5 l=8.5 ad=2.47 as=2.47 pd=17.58 ps=17.58  $ 2 pF in four, short channels
 XCR2 VSS VRS VSS VSS sky130_fd_pr__nfet_01v8 w=8.5 l=8.5 ad=2.47 as=2.47 pd=17.58 ps=17.58
 XCR3 VSS VRS VSS VSS sky130_fd_pr__nfet_01v8 w=8.5 l=8.5 ad=2.47 as=2.47 pd=17.58 ps=17.58

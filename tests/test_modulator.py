@@ -59,6 +59,14 @@ def test_vicm_at_cycle_edges(figures, generator):
         assert result[f"vicm_{cycle}"] == pytest.approx(expected, abs=1e-9)
 
 
+@pytest.mark.parametrize("vdd", [1.8, 1.62])
+def test_vicm_error_against_target(figures, generator, vdd):
+    result = figures("modulator_dc", CASE, SIGNOFF_VDD=vdd, SIGNOFF_XIN=0.25)
+    edge = generator.START + 32 * generator.PERIOD + 0.5e-9
+    expected = 1e3 * (generator.VICM_START + generator.VICM_SLOPE * edge - 0.15 * vdd)
+    assert result["vicm_error_33_mv"] == pytest.approx(expected, abs=1e-6)
+
+
 @pytest.mark.parametrize("case, env, message", [
     ("modulator/short", {"SIGNOFF_VDD": 1.8}, "40 rising CLK edges"),
     ("modulator/missing_file", {"SIGNOFF_VDD": 1.8}, "vicm.txt: file not found"),

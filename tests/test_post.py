@@ -26,7 +26,7 @@ def test_prints_figures(form):
     assert run.returncode == 0, run.stderr
     lines = dict(line.split(" = ") for line in run.stdout.splitlines())
     assert list(lines) == ["density", "density_error", "offset", "full_scale_error", "power_uw", "cycles",
-                           "vicm_33", "vicm_288"]
+                           "vicm_33", "vicm_288", "vicm_error_33_mv"]
     assert float(lines["density"]) == pytest.approx(0.25)
     assert lines["cycles"] == "299"
 

@@ -18,6 +18,9 @@ RIPPLE_BIN = 4
 CAL_BIN = 7
 
 LOSS_SKIP = 2
+
+# Integrating common-mode target as a fraction of VDD
+VICM_RATIO = 0.15
 LOSS_MIN_SAMPLES = 4
 
 
@@ -104,6 +107,7 @@ def modulator_dc(folder, env):
         ("cycles", len(rises) - 1),
         (f"vicm_{FIRST_CYCLE}", vicm_first),
         (f"vicm_{LAST_CYCLE}", vicm_last),
+        (f"vicm_error_{FIRST_CYCLE}_mv", 1e3 * (vicm_first - VICM_RATIO * vdd)),
     ]
     return figures
 
