@@ -25,10 +25,10 @@ Cinp INP 0 1p
 Cinn INN 0 1p
 
 * STEP MARKER
-* The breakpoints of this idle source hold the time step at 0.2 ns or less while the
-* comparators evaluate (28 ns to 34 ns after each CLK rise). With longer steps ngspice
+* The breakpoints of this idle source hold the time step at 0.25 ns or less while the
+* comparators evaluate (28.5 ns to 33 ns after each CLK rise). With longer steps ngspice
 * resolves a few millivolts at the StrongARM inputs with the wrong sign.
-Vmark MARK 0 PWL(0 0 28.0n 0 28.2n 1m 28.4n 0 28.6n 1m 28.8n 0 29.0n 1m 29.2n 0 29.4n 1m 29.6n 0 29.8n 1m 30.0n 0 30.2n 1m 30.4n 0 30.6n 1m 30.8n 0 31.0n 1m 31.2n 0 31.4n 1m 31.6n 0 31.8n 1m 32.0n 0 32.2n 1m 32.4n 0 32.6n 1m 32.8n 0 33.0n 1m 33.2n 0 33.4n 1m 33.6n 0 33.8n 1m 34.0n 0 50n 0) r=0 td=1n
+Vmark MARK 0 PWL(0 0 28.50n 0 28.75n 1m 29.00n 0 29.25n 1m 29.50n 0 29.75n 1m 30.00n 0 30.25n 1m 30.50n 0 30.75n 1m 31.00n 0 31.25n 1m 31.50n 0 31.75n 1m 32.00n 0 32.25n 1m 32.50n 0 32.75n 1m 33.00n 0 50n 0) r=0 td=1n
 Rmark MARK 0 1meg
 
 Xdut VDD 0 INP INN CLK RST_N VCM BS cutloss_mod

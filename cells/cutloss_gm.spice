@@ -1,8 +1,11 @@
 .subckt cutloss_gm VDD VSS INP INN VSCM OUTP OUTN CMO CMI
 
 * SIGNAL HALVES
-* Long LVT devices give about 4.5 uS a half and leave headroom at 1.62 V. The PMOS is
-* the weaker device at every corner, and the injection devices make up the difference.
+* Headroom at ss_cold, from single-device DC sweeps at 100 nA a square: Vtn 0.46 V and
+* abs(Vtp) 0.64 V, so Vtn + abs(Vtp) + 0.2 V is 1.30 V against 1.62 V. There is no
+* degeneration or enable device in the stack.
+* Long LVT devices give about 6 uS a half at tt. The PMOS is the weaker device at tt,
+* and the injection devices make up the difference.
 XPp OUTP INN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XNp OUTP INN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPn OUTN INP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58

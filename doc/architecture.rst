@@ -32,7 +32,8 @@ VICM      0.15 VDD   integrating common-mode target (cmcomp REF input);
 VRS       ~0.45 VDD  reset level of Cs and Cdac, an NMOS source follower
                      from a divider tap, decoupled, sources about
                      130 fC a cycle; its value need not be exact
-VBN       tap        gate bias of the common-mode sinks
+VBN       diode      gate bias of the common-mode sinks, a resistor-fed
+                     diode of about 2.5 uA
 ========  =========  ==================================================
 
 Full scale (FS) is REFP - REFN = 0.125 VDD differential peak (225 mV at
@@ -89,8 +90,8 @@ cutloss_cm:
   (CIP and CIN against VICM and VICM), decides in phiR whether
   (CIP + CIN)/2 is above VICM, and its NAND latch holds the decision
   through the next phi1.
-- When enabled, two matched saturated NMOS sinks (gate at VBN) pull CIP and
-  CIN during that phi1, about 4 uA each, while Ci is isolated from Cs and
+- When enabled, two matched saturated NMOS sinks (mirrored from VBN) pull CIP
+  and CIN during that phi1, about 5 uA each, while Ci is isolated from Cs and
   Cdac. A flip-flop toggled by every enabled cycle swaps which sink pulls
   which node, so sink mismatch alternates in sign and does not show as a
   steady offset. The sinks are high-impedance, so their differential leak
@@ -114,7 +115,7 @@ Cell            Ports                                                          F
 ==============  =============================================================  ==================================================
 cutloss_clkgen  VDD VSS CLK RST_N PH1 PH1B PH2 PH2B PHR PHRB CKC RST           phases, kit standard cells
 cutloss_bootsw  VDD VSS PH PHB IN OUT                                          bootstrapped NMOS switch, four on PH1
-cutloss_gm      VDD VSS INP INN VSCM OUTP OUTN CMO CMI                         inverter Gm, degenerated, CM loop
+cutloss_gm      VDD VSS INP INN VSCM OUTP OUTN CMO CMI                         inverter Gm, output common-mode injection
                                                                                (CMO joined to CMI in the core, split
                                                                                only to break the loop)
 cutloss_moscap  VDD VSS CSP CSN CDP CDN CIP CIN                                Cs, Cdac and Ci arrays
@@ -149,3 +150,12 @@ Changes from the architecture of the specification
    while PH1 is low.
 4. cutloss_ref gains RST, VRS and VBN ports, cutloss_gm gains the loop
    break ports CMO and CMI, and cutloss_comp gains PH1 for the BS retiming.
+5. The Gm cell sets its output common mode with small PMOS injection devices
+   on the outputs, mirrored from the sense amplifier, and not through its
+   source degeneration as the specification describes. A common-mode loop
+   through triode degeneration devices had two low poles (the output node and
+   the degeneration node under the gate capacitance of the large input PMOS)
+   and no phase margin (doc/failures.rst). The signal devices have no
+   degeneration.
+6. The common-mode sinks mirror a resistor-fed diode (VBN) instead of taking
+   their gate from a divider tap, so they stay saturated at VICM.

@@ -90,3 +90,88 @@ First review of the plan
      - minor
      - both are on the list of crossings run before the corners close
      - not run yet (pending: crossings)
+
+Review of the changed plan
+--------------------------
+
+The plan was changed to steer the DAC charge in the phi2 transfer instead of at
+the DAC Gm inputs, and to hold the integrating common mode with a clocked
+common-mode comparator and switched sinks. A reviewer who had no part in the
+change was given the specification and the changed plan, and worked the cases
+below by hand and with single-device runs of the kit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 30 8 25 15
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - Sinks biased from a divider tap cannot hold VICM at the slow corners
+     - A tap-biased sink gives 1 uA at ss, -20 C, 1.62 V, against 52 fC a side of common-mode charge, so VICM settles near 0.57 V and the MOSCAP gain falls to 1.2 times
+     - serious
+     - The sinks now mirror a resistor-fed diode (VBN), so their current follows VDD over R instead of the threshold. The same change took them out of triode, which had leaked differential charge
+     - vicm_settled and technique_gain rows at every corner (pending where unmet)
+   * - The inverter Gm has no headroom at ss, -20 C with standard devices
+     - Vtn + abs(Vtp) is 1.68 V at 1.62 V supply
+     - serious
+     - Already handled: the Gm uses LVT devices on both halves. The common-mode range of the cell at the corners is still open (see doc/failures.rst)
+     - gm_cm_stability and density_error at ss_cold (pending)
+   * - PH2D and PH2X have no non-overlap against PHR
+     - One and2_1 delay (0.24 to 0.44 ns at ss) uses up the 0.3 ns non-overlap, so Cdac could see VRS and Ci at once
+     - minor
+     - Still open. The clkgen bench prints the non-overlap at its outputs only
+     - pending: steering_overlap
+   * - The Gm output short has no non-overlap against the bootstrapped switches
+     - The short closes on PH1B while the boosted gate is still discharging, and a 20 ps overlap loses 15 % of the charge
+     - minor
+     - Still open. The loss is the same for the signal and DAC cells to the extent their timing matches, so it shows as a small gain error
+     - pending: gm_short_overlap
+   * - The VRS follower follows Vtn
+     - VRS moves from 0.62 V to 1.01 V over the corners against VSCM
+     - minor
+     - Still open. VRS is only the reset level of Cs and Cdac, but the Gm common-mode loop must absorb the step each phi1
+     - pending: vrs_tracking
+   * - There is no offset budget
+     - Input Gm offset goes straight to density and needs 1.35 mV one sigma at 1.62 V
+     - minor
+     - Not built yet. The 10-seed offset run is a later make target
+     - pending: offset_mismatch
+
+Cases from the second review of the plan
+----------------------------------------
+
+These cases were found by reading the plan and the specification. Each was
+checked on the circuit as built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 30 8 25 15
+
+   * - Case
+     - What was found
+     - Severity
+     - Fix
+     - Covered by
+   * - Charge-transfer THD measured before the transfer
+     - The old probe sat between the phi1 switch and its MOSCAP, so a transfer that leaves signal-dependent charge behind went unseen
+     - serious
+     - The probes of ih_thd and ih_psrr now sit between the phi2 switches and Ci, in a fixture with the real cutloss_ih_sw and the phase generator's own phi2 at each corner. The model's q_in will be fitted to the same charge
+     - ih_thd, ih_psrr, model (pending)
+   * - Common-mode loop never checked with the phi1 switches open
+     - With only parasitic load the crossover rises several times
+     - serious
+     - gm_cm_loop runs each Gm cell with the phi1 switches open and the outputs shorted (open_signal, open_dac), besides the reset and end-of-phi1 conditions, and phase_margin_deg is the lowest of all
+     - gm_cm_stability
+   * - Four reset cycles cannot precharge Ci from the divider
+     - A 54 kOhm tap reaches 22 % of VICM in 200 ns
+     - serious
+     - A 2 kOhm branch of the reference conducts only in RST, modulator_dc releases RST_N after exactly four cycles, and the project row vicm_settled holds VICM at cycle 33 within 40 mV of 0.15 VDD
+     - vicm_settled
+   * - No row fails if the technique does nothing
+     - With a weak common-mode path loss_moscap equals loss_mim and every row still passes
+     - serious
+     - The project row technique_gain requires loss_moscap / loss_mim of at most 0.7 at every corner, with VICM held by the real common-mode path in the ih_loss fixture
+     - technique_gain

@@ -66,6 +66,11 @@ windows.
 Charge-transfer THD
 -------------------
 
-ih_thd gives -39.6 dBc at tt against -50 dBc, although the Gm cell alone gives
--67 dB of third harmonic with its outputs held at VSCM. The cause is not found
-yet. The row is on the pending list.
+The first ih_thd run gave -39.6 dBc at tt against -50 dBc, although the Gm cell
+alone gives -67 dB of third harmonic with its outputs held at VSCM. After the sink
+fix and the simulator settings above it gives -50.7 dBc at tt, -48.7 dBc at ff_hot
+and -30.6 dBc at ss_cold. We have not separated the two causes. A scratch run with
+longer common-mode injection devices (w=2 l=4) gave -44.2 dBc instead of -39.6 dBc
+before the sink fix, so the Gm output conductance is part of it, but that change
+cut the common-mode phase margin to 52 degrees and was not kept. The row is on the
+pending list.
