@@ -82,7 +82,7 @@ Common mode
 -----------
 
 Cs and Cdac are reset to VRS (about 0.81 V) in every phiR, so each phi2
-carries about 70 fC a side of common-mode charge into Ci. The integrating
+carries about 60 fC a side of common-mode charge into Ci. The integrating
 common mode is held at VICM (0.15 VDD, 0.27 V at 1.8 V) by an explicit path,
 cutloss_cm:
 

@@ -31,36 +31,34 @@ doc/failures.rst.
 
 ## Results
 
-Every figure below is from the schematic (transistors of the kit with junction
-areas and estimated wire loads), simulated by `signoff sim signoff/cutloss.toml
-BENCH --corner tt` at the typical corner (tt, 1.8 V, 27 C). Nothing has been
-drawn or extracted yet. The rows that are not met are listed with their best
-figures in signoff/pending, which CI prints.
-
-The figures come from one whole run of `signoff run signoff/cutloss.toml` on
-2026-12-23 over the cells of commit b75dfce (schematic), except the phase widths,
-which come from `signoff sim signoff/cutloss.toml clkgen --corner tt` on the same
-cells. The worst figure of each row is given at each corner.
+Nothing has been drawn or extracted yet, so every figure is from the schematic
+(transistors of the kit with junction areas and estimated wire loads). The
+figures come from the CI run of commit de4860b (`.ci/run` in a clean clone, which
+runs `signoff run signoff/cutloss.toml` whole at tt, ss_cold and ff_hot). The
+worst figure of each row is given at each corner. The rows that are not met are
+listed with their best figures in signoff/pending, which CI prints.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
 | function_tt: density error at five inputs | at most 0.02 FS | 0.0078 | | | met |
-| density_error | at most 0.02 FS | 0.0078 | 0.055 | 0.039 | pending |
-| power (tt, five inputs) | at most 200 uW | 71.3 | (47.4) | (108.4) | met |
+| density_error | at most 0.02 FS | 0.0078 | 0.039 | 0.0625 | pending |
+| power (tt, five inputs) | at most 200 uW | 71.5 | | | met |
 | ih_thd | at most -50 dBc | -50.7 | -30.6 | -48.7 | pending |
 | ih_psrr | at least 30 dB | 67.5 | 47.6 | 64.3 | met |
 | ih_psrr_mismatch (10 samples at tt) | at least 30 dB | -3.5 to 39.6 | | | pending |
 | gm_cm_stability | at least 60 deg | 66.0 | no value | 68.4 | pending |
 | comparator_delay | at most 10 ns | 0.57 | 1.29 | 0.38 | met |
-| vicm_settled (project row) | within 40 mV of 0.15 VDD | 6.7 | -12.8 | 24.2 | met |
+| vicm_settled (project row) | within 40 mV of 0.15 VDD | 7.0 | -13.4 | -23.8 | met |
 | technique_gain (project row) | at most 0.7 | 0.51 | 0.33 | 0.76 | pending |
+| clkgen_* (project rows) | phi1 >= 22 ns, phi2 3 to 10 ns, phiR >= 13 ns, gap >= 0.3 ns | met | met | met | met |
 | model_sndr, model_agreement, decimator rows | | | | | not built, pending |
 
-Other figures of the same run at tt: loss per cycle 1.22 % with the MOSCAP
-arrays against 2.39 % with MIM capacitors (ih_loss), charge at full scale
-24.8 fC (ih_thd), VICM 0.276 V at cycle 33 and 0.272 V at cycle 288 (modulator_dc,
-x = 0.5). The phase generator gives phi1 24.4 ns, phi2 5.15 ns, phiR 18.7 ns and
-0.50 ns of non-overlap at tt.
+Other figures of the same run: loss per cycle at tt of 1.22 % with the MOSCAP
+arrays against 2.39 % with MIM capacitors (ih_loss), charge at full scale of
+25.4 fC (ih_thd), VICM of 0.276 V at cycle 33 (modulator_dc, x = 0.5), power of
+47 uW at ss_cold and 108 uW at ff_hot. The phase generator gives phi1 of 24.0 ns
+to 24.6 ns, phi2 of 3.72 ns (ss_cold) to 5.15 ns (tt), phiR of at least 18.7 ns and
+at least 0.38 ns of non-overlap (ff_hot).
 
 ## Set-up and commands
 
@@ -81,7 +79,9 @@ each configuration in signoff/. CI (.ci/run) installs what is missing and runs
 
 One modulator run of 288 cycles takes 319 s to 352 s of CPU on one thread at tt
 (modulator_dc at xin = 0.5 and -0.25, two runs side by side, schematic), which is
-over the 5-minute budget and on the pending list. CI_WALL_LINE
+over the 5-minute budget and on the pending list. The whole of CI (`.ci/run` in
+a clean clone with an empty HOME, commit de4860b) took 1337 s of wall time on 8
+cores.
 
 ## Blocks and ports
 
@@ -119,7 +119,7 @@ with its next stage, and inputs come through a real source impedance.
 | ih_loss | the same fixture twice, with the MOSCAP arrays and with MIM capacitors of equal phi1 capacitance, decaying with zero input | loss_moscap, loss_mim, loss_ratio |
 | gm_cm_loop | each Gm cell with its switches and MOSCAPs, loop broken at CMI, phi1 switches open and closed, reset and end-of-phi1 levels | phase_margin_deg (the lowest) |
 | comparator | cutloss_comp at plus and minus 1 mV about VICM, loaded by cutloss_dac | decision_ns (the worse sign) |
-| clkgen | cutloss_clkgen with the phase loads of the modulator | phi1_ns, phi2_ns, phi2_max_ns, phir_ns, nonoverlap_ns |
+| clkgen | cutloss_clkgen with estimated phase loads | phi1_ns, phi2_ns, phi2_max_ns, phir_ns, nonoverlap_ns |
 
 gm_cm_loop is a small-signal AC analysis, so its phase levels are static and it is
 not clocked. modulator_dc carries an idle source whose breakpoints hold the time
@@ -140,13 +140,13 @@ whether (CIP + CIN)/2 is above VICM. If it is, two matched saturated NMOS sinks,
 mirrored from a resistor-fed reference, pull CIP and CIN during the next phi1,
 while Ci is isolated. The sinks swap sides on every enabled cycle, so their
 mismatch alternates in sign. The path removes the common-mode charge that Cs and
-Cdac bring from their reset level, about 60 fC a side a cycle at tt. RST_N
+Cdac bring from their reset level, about 60 fC a side a cycle at tt (by hand from the C-V curve of the sampling MOSCAP). RST_N
 precharges CIP and CIN to VICM through a 2 kOhm branch of the divider that
 conducts only during reset.
 
 VICM is 0.276 V at tt at cycle 33 (0.15 VDD is 0.270 V), and stays within
-13 mV of 0.15 VDD at cycle 33 at ss_cold and 25 mV at ff_hot (modulator_dc,
-run above). The path moves the common-mode charge with saturated sinks, so its
+14 mV of 0.15 VDD at cycle 33 at ss_cold and 24 mV at ff_hot (modulator_dc,
+CI run above). The path moves the common-mode charge with saturated sinks, so its
 differential leak is only their output conductance. It adds about 0.6 % of loss
 in each enabled cycle, which is counted in the ih_loss figures.
 
