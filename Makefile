@@ -4,7 +4,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PYTHONPATH := $(CURDIR)/py
 
 CONFIGS := $(wildcard signoff/*.toml)
-XIN := -0.5 -0.25 0.0 0.25 0.5
+XIN := -0.5,-0.25,0.0,0.25,0.5
 
 .PHONY: setup dc test pytest signoff clean
 
@@ -15,9 +15,10 @@ $(VENV)/.done: requirements.txt
 	$(VENV)/bin/pip install --quiet --no-cache-dir -r requirements.txt
 	touch $@
 
-# DC transfer at typical, one run per input
+# DC transfer at typical, one run per input. The exit status stays non-zero while any
+# row of the bench is unmet, model_agreement included.
 dc: setup
-	@for x in $(XIN); do signoff sim signoff/cutloss.toml modulator_dc --corner tt --at xin=$$x || exit 1; done
+	signoff sim signoff/cutloss.toml modulator_dc --corner tt --at xin=$(XIN)
 
 test: pytest signoff
 

@@ -73,6 +73,8 @@ On a fresh machine, these two commands do all the set-up and run the main job
     make dc
     make test
 
+`make dc` prints each row of modulator_dc at tt, and its exit status stays
+non-zero while any of them is unmet (model_agreement is, until the model exists).
 `make test` runs the measurement tests with pytest, then `signoff run` whole on
 each configuration in signoff/. CI (.ci/run) installs what is missing and runs
 `make test`.
