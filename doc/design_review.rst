@@ -175,3 +175,41 @@ checked on the circuit as built.
      - serious
      - The project row technique_gain requires loss_moscap / loss_mim of at most 0.7 at every corner, with VICM held by the real common-mode path in the ih_loss fixture
      - technique_gain
+
+Review of the Gm common-mode and sink-bias change
+-------------------------------------------------
+
+The Gm cell's common mode was moved from source degeneration to output
+injection, and the sinks were given a mirrored bias. A reviewer who had no part
+in the change read the specification and the changed plan, and worked the cases
+below with single-device runs of the kit and by hand.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 30 8 25 15
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - One-sided injection cannot cover the PMOS to NMOS current ratio
+     - At 0.45 VDD the ratio of LVT devices of L = 2 um runs from 0.55 (ss, -20 C, 1.98 V) to 1.32 (ff, 100 C, 1.62 V), and a PMOS injector can only add pull-up current
+     - serious
+     - Still open. Our own runs show the same: the output common mode collapses at ss_cold and sits high at ff_hot. A two-sided injection and rows at the crossings are the next step
+     - gm_cm_stability and density_error at the corners, pending: gm_cm_range
+   * - Without degeneration the Gm alone uses up the THD limit
+     - A bare inverter pair of LVT devices at L = 2 um gives -49 dBc to -50 dBc at its worst crossing
+     - serious
+     - Still open. ih_thd is -50.7 dBc at tt and misses at ss_cold and ff_hot
+     - ih_thd (pending)
+   * - Gate-switched sinks would drain VBN in every enabled phi1
+     - VBN falls from 0.70 V to 0.39 V at each enable when the sink gates are switched from it
+     - serious
+     - Already handled: cutloss_cm switches the sink drains, so VBN stays static. The plan now says so
+     - vicm_settled at every corner
+   * - Injector mismatch gives offset and noise
+     - A 1/1 um PMOS pair carrying 63 % of the current gives about 2.9 mV of input offset at one sigma
+     - minor
+     - Still open, with the offset run
+     - pending: offset_mismatch
