@@ -16,6 +16,8 @@ XCip VDD CIP VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=16 ad=18.56 as=18.56 pd=128.
 XCin VDD CIN VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=16 ad=18.56 as=18.56 pd=128.58 ps=128.58
 .ends moscap_mim
 
+* ih_mim repeats cutloss_ih with the MIM arrays, because a SPICE cell cannot take its
+* core as a parameter. It must follow every change to cutloss_ih.
 .subckt ih_mim VDD VSS INP INN DINP DINN VSCM VRS VICM VBN PH1 PH1B PH2 PH2D PH2X PHR PHRB CKC RST CIPX CINX CIP CIN
 Xsignal VDD VSS INP INN VSCM GMP GMN CMS CMS cutloss_gm
 Xdac VDD VSS DINP DINN VSCM GDP GDN CMD CMD cutloss_gm

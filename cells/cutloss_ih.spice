@@ -19,15 +19,15 @@ Xcmcomp VDD VSS CKC RST CIP CIN VICM ENABLE cutloss_cmcomp
 Xsinks VDD VSS PH1 RST ENABLE CIP CIN VBN cutloss_cm
 
 * ESTIMATED WIRE LOADS
-Cwgmp GMP VSS 4f
-Cwgmn GMN VSS 4f
-Cwgdp GDP VSS 4f
-Cwgdn GDN VSS 4f
-Cwcsp CSP VSS 3f
-Cwcsn CSN VSS 3f
-Cwcdp CDP VSS 3f
-Cwcdn CDN VSS 3f
-Cwcip CIP VSS 15f
-Cwcin CIN VSS 15f
+Cwgmp GMP VSS 4f  $ Gm output to its switch, about 20 um of metal
+Cwgmn GMN VSS 4f  $ Gm output to its switch, about 20 um of metal
+Cwgdp GDP VSS 4f  $ Gm output to its switch, about 20 um of metal
+Cwgdn GDN VSS 4f  $ Gm output to its switch, about 20 um of metal
+Cwcsp CSP VSS 3f  $ switch to the array, about 15 um
+Cwcsn CSN VSS 3f  $ switch to the array, about 15 um
+Cwcdp CDP VSS 3f  $ switch to the array, about 15 um
+Cwcdn CDN VSS 3f  $ switch to the array, about 15 um
+Cwcip CIP VSS 15f  $ across the core to both comparators, about 75 um
+Cwcin CIN VSS 15f  $ across the core to both comparators, about 75 um
 
 .ends cutloss_ih

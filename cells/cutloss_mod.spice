@@ -12,9 +12,9 @@ Xcomp VDD VSS CKC PH1 RST CIP CIN Y YB BS cutloss_comp
 Xsteer VDD VSS PH2 Y YB PH2D PH2X cutloss_dac
 
 * ESTIMATED WIRE LOADS
-Cwy Y VSS 3f
-Cwyb YB VSS 3f
-Cwrefp REFP VSS 5f
-Cwrefn REFN VSS 5f
+Cwy Y VSS 3f  $ latch to the steering gates, about 15 um
+Cwyb YB VSS 3f  $ latch to the steering gates, about 15 um
+Cwrefp REFP VSS 5f  $ divider to the DAC Gm inputs, about 25 um
+Cwrefn REFN VSS 5f  $ divider to the DAC Gm inputs, about 25 um
 
 .ends cutloss_mod

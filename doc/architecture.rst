@@ -101,9 +101,11 @@ cutloss_cm:
 Sampling and DAC MOSCAPs are nfet_01v8 devices (gate = node, source, drain
 and body at VSS). In phi1 they sit near 0.81 V in inversion (about
 7.3 fF/um2); in phi2 they end at VICM, in depletion and weak inversion
-(about 3 fF/um2), so the charge left behind on each transfer, and the loss
-per cycle, falls by about 2.3 times against a MIM capacitor of equal phi1
-capacitance. Ci is a pfet_01v8 MOSCAP (gate = CIP or CIN, source, drain and
+(about 3 fF/um2), so the charge left behind on each transfer falls by about
+2.3 times against a MIM capacitor of equal phi1 capacitance (single-device AC
+runs of the kit models at tt, schematic). With switches, wiring and the
+common-mode path, ih_loss measures a loss per cycle of 0.51 times that of MIM
+capacitors at tt (CI run of commit de4860b, schematic). Ci is a pfet_01v8 MOSCAP (gate = CIP or CIN, source, drain and
 n-well at VDD) in strong inversion at VICM, 7.5 pF a side. The comparator
 has a PMOS input pair for its 0.27 V input common mode. The phi2 switches
 are NMOS with their gates at VDD and pass easily at VICM.

@@ -152,6 +152,9 @@ CI run above). The path moves the common-mode charge with saturated sinks, so it
 differential leak is only their output conductance. It adds about 0.6 % of loss
 in each enabled cycle, which is counted in the ih_loss figures.
 
+The capacitances below come from single-device AC runs of the kit models at tt
+(schematic), not from the modulator runs.
+
 | MOSCAP | Device | phi1 | phi2 | phiR |
 |---|---|---|---|---|
 | Cs, Cdac (75 fF at 0.81 V) | nfet_01v8, gate to the node, S/D/B at VSS | strong inversion, 0.6 V to 1.0 V | depletion and weak inversion at VICM, about 33 fF | strong inversion at VRS |
