@@ -82,8 +82,8 @@ each configuration in signoff/. CI (.ci/run) installs what is missing and runs
 One modulator run of 288 cycles takes 319 s to 352 s of CPU on one thread at tt
 (modulator_dc at xin = 0.5 and -0.25, two runs side by side, schematic), which is
 over the 5-minute budget and on the pending list. The whole of CI (`.ci/run` in
-a clean clone with an empty HOME, commit de4860b) took 1337 s of wall time on 8
-cores.
+a clean clone with an empty HOME) took 1337 s of wall time on 8 cores for commit
+de4860b and 1025 s for commit 6d9e339, which gave the same figures.
 
 ## Blocks and ports
 
