@@ -25,8 +25,18 @@ test: pytest signoff
 pytest: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup
+signoff: setup layout
 	@for config in $(filter-out %.limits.toml,$(CONFIGS)); do signoff run $$config || exit 1; done
 
 clean:
 	rm -rf build
+
+# LAYOUT
+# The drawn core from the kit's device generators. The old GDS is removed first, so that a
+# script that stops early leaves nothing to sign off.
+.PHONY: layout
+
+layout:
+	rm -f build/layout/cutloss_ih_core.gds
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/cutloss_ih_core.tcl </dev/null
+	test -s build/layout/cutloss_ih_core.gds

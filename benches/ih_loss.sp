@@ -1,17 +1,18 @@
 * ih_loss: loss per cycle of the integrate-and-hold, MOSCAP arrays against MIM
 .param vdd=1.8
 .include cells/cutloss_ih_core.spice
+.include cells/cutloss_gm.spice
 .include cells/cutloss_ih.spice
 .include benches/ih_fixture.spice
 
 * MIM REFERENCE ARRAYS
-* Kit MIM capacitors of the phi1 capacitance of the sampling and DAC MOSCAPs (75 fF),
+* Kit MIM capacitors of the phi1 capacitance of the sampling and DAC MOSCAPs (110 fF),
 * the integrating MOSCAPs unchanged.
 .subckt moscap_mim VDD VSS CSP CSN CDP CDN CIP CIN
-XCsp CSP VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-XCsn CSN VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-XCdp CDP VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-XCdn CDN VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+XCsp CSP VSS sky130_fd_pr__cap_mim_m3_1 w=7.2 l=7.2
+XCsn CSN VSS sky130_fd_pr__cap_mim_m3_1 w=7.2 l=7.2
+XCdp CDP VSS sky130_fd_pr__cap_mim_m3_1 w=7.2 l=7.2
+XCdn CDN VSS sky130_fd_pr__cap_mim_m3_1 w=7.2 l=7.2
 XCip VDD CIP VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=16 ad=18.56 as=18.56 pd=128.58 ps=128.58
 XCin VDD CIN VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=16 ad=18.56 as=18.56 pd=128.58 ps=128.58
 .ends moscap_mim
@@ -26,7 +27,7 @@ Xsample_p VDD VSS PH1 PH1B GMP CSP cutloss_bootsw
 Xsample_n VDD VSS PH1 PH1B GMN CSN cutloss_bootsw
 Xdac_p VDD VSS PH1 PH1B GDP CDP cutloss_bootsw
 Xdac_n VDD VSS PH1 PH1B GDN CDN cutloss_bootsw
-Xswitches VDD VSS PH1 PH1B PH2 PH2D PH2X PHR PHRB RST GMP GMN GDP GDN CSP CSN CDP CDN CIPX CINX VRS VICM cutloss_ih_sw
+Xswitches VDD VSS PH2 PH2D PH2X PHR PHRB RST GMP GMN GDP GDN CSP CSN CDP CDN CIPX CINX VRS VICM cutloss_ih_sw
 Xcmcomp VDD VSS CKC RST CIP CIN VICM ENABLE cutloss_cmcomp
 Xsinks VDD VSS PH1 RST ENABLE CIP CIN VBN cutloss_cm
 Cwgmp GMP VSS 4f

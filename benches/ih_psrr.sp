@@ -26,6 +26,7 @@ Xfix VDD 0 CLK RST_N INP INN PH1 PH2 CIPX CINX CIP CIN VCM ih_fixture
 
 .control
 set num_threads=1
+option reltol=5e-4
 set wr_singlescale
 set wr_vecnames
 save ph1 ph2 vprobep#branch vproben#branch

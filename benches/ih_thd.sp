@@ -26,10 +26,11 @@ Xfix VDD 0 CLK RST_N INP INN PH1 PH2 CIPX CINX CIP CIN VCM ih_fixture
 
 .control
 set num_threads=1
+option reltol=5e-4
 set wr_singlescale
 set wr_vecnames
 save ph1 ph2 vprobep#branch vproben#branch
-tran 1n 4.06u 0 uic
+tran 1n 6.06u 0 uic
 wrdata charge.txt v(ph1) v(ph2) vprobep#branch vproben#branch
 .endc
 .end

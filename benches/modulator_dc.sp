@@ -1,6 +1,8 @@
 * modulator_dc: DC transfer of the whole modulator, one input per run
 .param vdd=1.8
 .param xin=0.25
+.param cycles=288
+.csparam stop={(cycles + 1.4)*50n}
 .include cells/cutloss_ih_core.spice
 .include cells/cutloss_ih.spice
 .include cells/cutloss_mod.spice
@@ -24,12 +26,24 @@ Rinn INNS INN 1k
 Cinp INP 0 1p
 Cinn INN 0 1p
 
-* STEP MARKER
-* The breakpoints of this idle source hold the time step at 0.25 ns or less while the
-* comparators evaluate (28.5 ns to 33 ns after each CLK rise). With longer steps ngspice
-* resolves a few millivolts at the StrongARM inputs with the wrong sign.
-Vmark MARK 0 PWL(0 0 28.50n 0 28.75n 1m 29.00n 0 29.25n 1m 29.50n 0 29.75n 1m 30.00n 0 30.25n 1m 30.50n 0 30.75n 1m 31.00n 0 31.25n 1m 31.50n 0 31.75n 1m 32.00n 0 32.25n 1m 32.50n 0 32.75n 1m 33.00n 0 50n 0) r=0 td=1n
-Rmark MARK 0 1meg
+* TIME STEP
+* The kit cells have no junction capacitance, so the default truncation tolerance steps over
+* the delay line of the phase generator and the PH2 width comes out 30 % off at the corners.
+* trtol=1 holds it within 3 % of a 20 ps run.
+.options trtol=1
+
+* STEP PACER
+* From the CKC rise until both StrongARMs are 0.1 VDD apart, the vertices of a 16 GHz
+* triangle are breakpoints that the step has to land on, so each evaluation is taken in steps
+* of 31 ps after the first at every corner. The window follows CKC, which moves by 1.7 ns over
+* the corners. With 140 ps steps the comparator decided 5.5 mV with the wrong sign at ff_hot,
+* and with 60 ps steps 0.66 mV.
+Bpacewindow PACEWINDOW 0 V = (v(clk) < {0.5*vdd} && v(xdut.ckc) > {0.5*vdd} &&
++ (abs(v(xdut.xcomp.up) - v(xdut.xcomp.down)) < {0.1*vdd} ||
++ abs(v(xdut.xih.xcmcomp.up) - v(xdut.xih.xcmcomp.down)) < {0.1*vdd})) ? 1 : 0
+Apacer PACEWINDOW PACE pacer
+.model pacer triangle(cntl_array=[0 1] freq_array=[1e6 16e9] out_low=0 out_high=1m duty_cycle=0.5)
+Rpace PACE 0 1meg  $ load of the pacer alone, no path to the circuit
 
 Xdut VDD 0 INP INN CLK RST_N VCM BS cutloss_mod
 Cbs BS 0 5f
@@ -38,11 +52,13 @@ Cbs BS 0 5f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save clk bs vdd#branch xdut.cip xdut.cin
-tran 2n 14.47u 0 uic
+save clk bs vdd#branch xdut.cip xdut.cin xdut.ckc xdut.vicm
+tran 2n $&stop 0 uic
 wrdata mod.txt v(clk) v(bs) vdd#branch
 let cip = v(xdut.cip)
 let cin = v(xdut.cin)
-wrdata vicm.txt cip cin
+let ckc = v(xdut.ckc)
+let vicm = v(xdut.vicm)
+wrdata vicm.txt cip cin ckc vicm
 .endc
 .end

@@ -23,7 +23,7 @@ XMF N G CB VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=
 
 * GATE DISCHARGE
 * G reaches VDD plus IN, so the cascode is a 5 V device to keep its drain junction within rating.
-XMD G VDD D VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ shortest 5 V channel, wide for a fast turn-off
+XMD G VDD D VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ narrow, its drain is most of the gate node that IN must charge at turn-on
 XME D PHB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ turns XMS off ahead of XMB
 
 .ends cutloss_bootsw

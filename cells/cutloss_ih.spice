@@ -1,7 +1,7 @@
 .subckt cutloss_ih VDD VSS INP INN DINP DINN VSCM VRS VICM VBN PH1 PH1B PH2 PH2D PH2X PHR PHRB CKC RST CIPX CINX CIP CIN
 
 * CORE
-Xcore VDD VSS INP INN DINP DINN VSCM GMP GMN GDP GDN CSP CSN CDP CDN CIP CIN cutloss_ih_core
+Xcore VDD VSS INP INN DINP DINN VSCM GMP GMN GDP GDN CSP CSN CDP CDN CIP CIN CMS CMS CMD CMD cutloss_ih_core
 
 * PHI1 SWITCHES
 Xsample_p VDD VSS PH1 PH1B GMP CSP cutloss_bootsw
@@ -12,7 +12,7 @@ Xdac_n VDD VSS PH1 PH1B GDN CDN cutloss_bootsw
 * PHI2, RESET AND PRECHARGE SWITCHES
 * CIPX and CINX are the switch side of the integrating nodes, joined to CIP and CIN
 * by the level above, so a testbench can put a charge probe between them.
-Xswitches VDD VSS PH1 PH1B PH2 PH2D PH2X PHR PHRB RST GMP GMN GDP GDN CSP CSN CDP CDN CIPX CINX VRS VICM cutloss_ih_sw
+Xswitches VDD VSS PH2 PH2D PH2X PHR PHRB RST GMP GMN GDP GDN CSP CSN CDP CDN CIPX CINX VRS VICM cutloss_ih_sw
 
 * COMMON-MODE PATH
 Xcmcomp VDD VSS CKC RST CIP CIN VICM ENABLE cutloss_cmcomp

@@ -1,4 +1,4 @@
-.subckt cutloss_ih_sw VDD VSS PH1 PH1B PH2 PH2D PH2X PHR PHRB RST GMP GMN GDP GDN CSP CSN CDP CDN CIP CIN VRS VICM
+.subckt cutloss_ih_sw VDD VSS PH2 PH2D PH2X PHR PHRB RST GMP GMN GDP GDN CSP CSN CDP CDN CIP CIN VRS VICM
 
 * PHI2 TRANSFER
 * Every transfer switch is minimum size, so its junction and overlap add least to the loss.
@@ -23,10 +23,12 @@ XRDNN CDN PHR VRS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=
 XRDNP CDN PHRB VRS VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * GM OUTPUT SHORTS
-XGSN GMP PH1B GMN VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ low threshold, 2k to 7k at 0.45 VDD
-XGSP GMP PH1 GMN VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ pairs with XGSN
-XGDN GDP PH1B GDN VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XGDP GDP PH1 GDN VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Closed in phiR only. Closing them on PH1B raced the turn-off of the bootstrapped switches and
+* took a signal-dependent share of the sampled charge.
+XGSN GMP PHR GMN VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ low threshold, 2k to 7k at 0.45 VDD
+XGSP GMP PHRB GMN VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ pairs with XGSN
+XGDN GDP PHR GDN VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XGDP GDP PHRB GDN VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * RST PRECHARGE
 XPCP CIP RST VICM VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ about 500 Ohm at 0.15 VDD

@@ -1,7 +1,7 @@
 .subckt cutloss_ref VDD VSS RST VCM REFP REFN VSCM VICM VRS VBN
 
 * MAIN DIVIDER
-* Taps from VSS, in units of 1/80 VDD: VICM 12, REFN 31, VCM 36, REFP 41, VRSG 69.
+* Taps from VSS, in units of 1/80 VDD: VICM 12, REFN 31, VCM 36, REFP 41, VRSG 75.
 XRU01 VSS t1 VSS sky130_fd_pr__res_high_po_0p69 l=4.8  $ unit of 2.8k, 80 units carry 8 uA
 XRU02 t1 t2 VSS sky130_fd_pr__res_high_po_0p69 l=4.8
 XRU03 t2 t3 VSS sky130_fd_pr__res_high_po_0p69 l=4.8
@@ -70,14 +70,14 @@ XRU65 t64 t65 VSS sky130_fd_pr__res_high_po_0p69 l=4.8
 XRU66 t65 t66 VSS sky130_fd_pr__res_high_po_0p69 l=4.8
 XRU67 t66 t67 VSS sky130_fd_pr__res_high_po_0p69 l=4.8
 XRU68 t67 t68 VSS sky130_fd_pr__res_high_po_0p69 l=4.8
-XRU69 t68 VRSG VSS sky130_fd_pr__res_high_po_0p69 l=4.8
-XRU70 VRSG t70 VSS sky130_fd_pr__res_high_po_0p69 l=4.8
+XRU69 t68 t69 VSS sky130_fd_pr__res_high_po_0p69 l=4.8
+XRU70 t69 t70 VSS sky130_fd_pr__res_high_po_0p69 l=4.8
 XRU71 t70 t71 VSS sky130_fd_pr__res_high_po_0p69 l=4.8
 XRU72 t71 t72 VSS sky130_fd_pr__res_high_po_0p69 l=4.8
 XRU73 t72 t73 VSS sky130_fd_pr__res_high_po_0p69 l=4.8
 XRU74 t73 t74 VSS sky130_fd_pr__res_high_po_0p69 l=4.8
-XRU75 t74 t75 VSS sky130_fd_pr__res_high_po_0p69 l=4.8
-XRU76 t75 t76 VSS sky130_fd_pr__res_high_po_0p69 l=4.8
+XRU75 t74 VRSG VSS sky130_fd_pr__res_high_po_0p69 l=4.8
+XRU76 VRSG t76 VSS sky130_fd_pr__res_high_po_0p69 l=4.8
 XRU77 t76 t77 VSS sky130_fd_pr__res_high_po_0p69 l=4.8
 XRU78 t77 t78 VSS sky130_fd_pr__res_high_po_0p69 l=4.8
 XRU79 t78 t79 VSS sky130_fd_pr__res_high_po_0p69 l=4.8

@@ -29,7 +29,7 @@ VSCM      0.45 VDD   Gm output common-mode target (gate load only)
 VICM      0.15 VDD   integrating common-mode target (cmcomp REF input);
                      a low-resistance divider branch (about 2 kOhm source,
                      enabled by RST only) precharges CIP and CIN in RST
-VRS       ~0.45 VDD  reset level of Cs and Cdac, an NMOS source follower
+VRS       ~0.5 VDD   reset level of Cs and Cdac, an NMOS source follower
                      from a divider tap, decoupled, sources about
                      130 fC a cycle; its value need not be exact
 VBN       diode      gate bias of the common-mode sinks, a resistor-fed
@@ -59,9 +59,10 @@ phiR   rest of CLK low (>= 13 ns)     18 ns    Cs, Cdac reset to VRS; comparator
                                                evaluate (CKC high)
 =====  =============================  =======  ==============================
 
-Non-overlap between phases is at least 0.3 ns at every corner. When PH1 is
-low the Gm outputs of each cell are shorted (GMP to GMN, GDP to GDN) so that
-the open-circuit outputs do not rail. RST_N low holds RST high, precharges
+Non-overlap between phases is at least 0.3 ns at every corner. In phiR the
+Gm outputs of each cell are shorted (GMP to GMN, GDP to GDN) so that the
+open-circuit outputs do not drift apart. The shorts stay open in phi2, so
+they never overlap the turn-off of the bootstrapped switches. RST_N low holds RST high, precharges
 CIP and CIN to VICM, and clears both comparator latches. The phases keep
 running in RST.
 
@@ -81,8 +82,8 @@ density D = 2 ones/N - 1 equals x for matched Gm cells.
 Common mode
 -----------
 
-Cs and Cdac are reset to VRS (about 0.81 V) in every phiR, so each phi2
-carries about 60 fC a side of common-mode charge into Ci. The integrating
+Cs and Cdac are reset to VRS (about 0.91 V at tt) in every phiR, so each phi2
+carries about 90 fC a side of common-mode charge into Ci. The integrating
 common mode is held at VICM (0.15 VDD, 0.27 V at 1.8 V) by an explicit path,
 cutloss_cm:
 
@@ -99,7 +100,7 @@ cutloss_cm:
   is set by their output conductance.
 
 Sampling and DAC MOSCAPs are nfet_01v8 devices (gate = node, source, drain
-and body at VSS). In phi1 they sit near 0.81 V in inversion (about
+and body at VSS). In phi1 they sit near 0.9 V in inversion (about
 7.3 fF/um2); in phi2 they end at VICM, in depletion and weak inversion
 (about 3 fF/um2), so the charge left behind on each transfer falls by about
 2.3 times against a MIM capacitor of equal phi1 capacitance (single-device AC
@@ -110,6 +111,65 @@ MOSCAP (gate = CIP or CIN, source, drain and n-well at VDD) in strong inversion 
 has a PMOS input pair for its 0.27 V input common mode. The phi2 switches
 are NMOS with their gates at VDD and pass easily at VICM.
 
+Gm cell
+-------
+
+Each Gm cell (cutloss_gm) is a pair of inverters. In each half the NMOS
+input (nfet_01v8_lvt, 0.6/20 um) sits on an NMOS device that is fully on in
+normal operation, and the PMOS input (pfet_01v8_lvt, 2/10 um) sits on a fixed
+PMOS degeneration resistor (pfet_01v8_lvt, 1/4 um, gate at VSS, about 50 kOhm
+in deep triode). A long NMOS sink (1/8 um) gated by the common bias CMI draws
+extra current from the PMOS source node through that resistor. The larger the
+sink current, the lower the PMOS source and the weaker the PMOS, so the
+degeneration drop sets the common-mode current of the half. The sink is a
+saturated current source and carries no signal, so the signal path holds only
+the two square-law inputs and a linear resistor.
+
+The PMOS-to-NMOS current ratio of the bare inverter at VCM = 0.45 VDD moves
+too far over the corners for any fixed bias (the PMOS threshold moves from
+0.64 V at ss_cold to 0.23 V at ff_hot, the NMOS threshold only from 0.46 V to
+0.32 V). The PMOS input is sized to just match the NMOS at ss_cold with the
+sink nearly off, and the sink takes the excess at every other corner. The
+NMOS device under the input is gated by CMI too, so if CMI falls near the
+NMOS threshold it starves the NMOS instead, and the one bias covers the ratio
+on both sides.
+
+CMI comes from a replica half of the same five devices with its input at
+VSCM. A small OTA compares the replica output RO with VSCM and integrates the
+difference onto CMI, whose capacitance is the gates of the sinks and the
+NMOS devices. RO is loaded by a triode device to VSCM (about 100 kOhm) so
+that the OTA output is the only low pole. The loop sets CMI where the replica
+carries no net current at an output of VSCM, and both signal halves then carry
+little net common-mode current at the output level of phi1. The loop runs in
+the replica alone, so it does not depend on the phi1 switches or on the load
+of the outputs.
+
+The OTA output CMO is joined to CMI one level up (cutloss_ih), so a testbench
+can break the loop at the core's ports. The core exposes CMOS, CMIS (signal
+cell) and CMOD, CMID (DAC cell).
+
+The Gm output must stay inside a window where both inputs are saturated,
+from the highest NMOS gate less Vtn to the lowest PMOS gate plus abs(Vtp).
+The window is 0.3 V wide at ff_hot against 0.9 V at ss_cold, so Cs and Cdac
+are 110 fF (about 0.13 V a side at full scale) and VRS is set near the middle
+of the window by the reset follower (0.91 V at tt).
+
+Figures of the cell alone, outputs held at VSCM (scratch DC runs and a
+10-seed mismatch run at tt, kit models, schematic):
+
+==========  =======  ==========  =========  ==========  =====================
+Corner      CMI      cell        Gm (diff)  Q at FS     THD of the current
+                     current                24 ns       at FS
+==========  =======  ==========  =========  ==========  =====================
+tt          0.96 V   13 uA       4.7 uS     25 fC       -72 dB
+ss_cold     0.74 V   4.1 uA      3.4 uS     17 fC       -69 dB
+ff_hot      1.20 V   24 uA       5.3 uS     31 fC       -75 dB
+==========  =======  ==========  =========  ==========  =====================
+
+Over 10 mismatch seeds at tt the input-referred offset of one cell is 3.1 mV
+one sigma (0.014 FS, over the offset budget of 0.01 FS for both cells) and
+the supply rejection of the cell's current at 1 MHz is at least 39.5 dB.
+
 Blocks and ports
 ----------------
 
@@ -118,12 +178,12 @@ Cell            Ports                                                          F
 ==============  =============================================================  ==================================================
 cutloss_clkgen  VDD VSS CLK RST_N PH1 PH1B PH2 PH2B PHR PHRB CKC RST           phases, kit standard cells
 cutloss_bootsw  VDD VSS PH PHB IN OUT                                          bootstrapped NMOS switch, four on PH1
-cutloss_gm      VDD VSS INP INN VSCM OUTP OUTN CMO CMI                         inverter Gm, output common-mode injection
-                                                                               (CMO joined to CMI in the core, split
-                                                                               only to break the loop)
+cutloss_gm      VDD VSS INP INN VSCM OUTP OUTN CMO CMI                         inverter Gm with PMOS degeneration biased
+                                                                               by a replica loop (CMO joined to CMI one
+                                                                               level up, split to break the loop)
 cutloss_moscap  VDD VSS CSP CSN CDP CDN CIP CIN                                Cs, Cdac and Ci arrays
 cutloss_ih_core VDD VSS INP INN DINP DINN VSCM GMP GMN GDP GDN CSP CSN CDP CDN  two Gm cells and the MOSCAP arrays
-                CIP CIN
+                CIP CIN CMOS CMIS CMOD CMID
 cutloss_ih_sw   VDD VSS PH1 PH1B PH2 PH2D PH2X PHR PHRB RST GMP GMN GDP GDN    phi2 transfer and steering, phiR reset,
                 CSP CSN CDP CDN CIP CIN VRS VICM                               Gm output shorts, RST precharge
 cutloss_dac     VDD VSS PH2 Y YB PH2D PH2X                                     steering of the phi2 DAC transfer
@@ -150,15 +210,14 @@ Changes from the architecture of the specification
    (cutloss_cmcomp, cutloss_cm), with a switched low-resistance divider
    branch precharging Ci during RST.
 3. Cs and Cdac are reset to VRS in phiR, and the Gm outputs are shorted
-   while PH1 is low.
+   in phiR.
 4. cutloss_ref gains RST, VRS and VBN ports, cutloss_gm gains the loop
    break ports CMO and CMI, and cutloss_comp gains PH1 for the BS retiming.
-5. The Gm cell sets its output common mode with small PMOS injection devices
-   on the outputs, mirrored from the sense amplifier, and not through its
-   source degeneration as the specification describes. A common-mode loop
-   through triode degeneration devices had two low poles (the output node and
-   the degeneration node under the gate capacitance of the large input PMOS)
-   and no phase margin (doc/failures.rst). The signal devices have no
-   degeneration.
+5. The Gm cell sets its output common mode through the drop across its PMOS
+   source degeneration, which a sink biased from a replica half of the cell
+   controls (see Gm cell). The loop runs in the replica alone.
 6. The common-mode sinks mirror a resistor-fed diode (VBN) instead of taking
    their gate from a divider tap, so they stay saturated at VICM.
+7. The Gm output shorts close in phiR only, Cs and Cdac are 110 fF, and VRS
+   is taken from a higher divider tap (75/80 VDD) so that the Gm outputs stay
+   inside their saturation window at every corner.

@@ -213,3 +213,50 @@ below with single-device runs of the kit and by hand.
      - minor
      - Still open, with the offset run
      - pending: offset_mismatch
+
+Review of the degenerated Gm cell
+---------------------------------
+
+The Gm cell was rebuilt so that its source degeneration sets the common mode,
+biased from a replica half by a small balance amplifier. A reviewer who had no
+part in the change read the specification and the changed plan, in which the
+PMOS degeneration was a 20/0.5 um device gated by CMI and CMI carried a 1.1 pF
+MOS capacitor to VDD, and worked the cases below with DC, AC and transient
+runs of the kit models and 40 mismatched halves at fixed seeds. The plan was
+then changed again (a fixed PMOS degeneration resistor with a sink gated by
+CMI) and read by a second reviewer, whose findings follow in the next table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 30 8 25 15
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - Offset of a subthreshold degeneration device
+     - The 20/0.5 um device set each half's current open loop with a high gm/I, so the halves spread by 30 nA and the offset was 0.035 to 0.058 FS one sigma per cell over the corners
+     - serious
+     - The degeneration is now a fixed 1/4 um triode resistor and the control a long 1/8 um sink in saturation. A 10-seed run of the cell alone at tt gives 3.1 mV (0.014 FS) one sigma, still over the 0.01 FS budget
+     - offset run (pending: offset_mismatch)
+   * - Supply rejection in the mismatch run
+     - 23.3, 25.9 and 27.7 dB in 3 of 10 seeds at tt, from the drain conductance of the short degeneration device with only 110 mV across it
+     - serious
+     - Same change. The current of the cell alone now rejects 1 MHz ripple by at least 39.5 dB over 10 seeds at tt
+     - ih_psrr_mismatch
+   * - CMI only 72 mV below VDD at ff, 100 C, 1.62 V, and a depleted hold capacitor
+     - A PMOS capacitor with 0.07 to 0.64 V across it gives 2 to 3 fF/um2 instead of 7.5
+     - serious
+     - CMI now gates NMOS sinks and sits at 0.74 V (ss_cold) to 1.20 V (ff_hot). The hold capacitor is gone, and the loop is compensated by the gate capacitance of the sinks
+     - gm_cm_stability at every corner
+   * - No loop gain at ss_cold
+     - With the degeneration in deep triode, dI/dCMI fell 38 times against tt and pulling CMI to 0 V gained only 4 % of PMOS current
+     - minor
+     - The sink acts on the same resistor at every corner, and an NMOS device under the input, also gated by CMI, starves the NMOS if CMI falls near threshold
+     - gm_cm_stability at ss_cold
+   * - THD at the cold crossings
+     - Gm rises to 8.8 uS at ff, -20 C, so 50 fC at full scale drove the outputs out of the NMOS saturation window with 73 fF of Cs, giving -43 dB at ff, -20 C
+     - serious
+     - Cs and Cdac are now 110 fF and VRS sits near the middle of the output window. The crossings are run as their own make target
+     - ih_thd at the corners, crossings (pending)

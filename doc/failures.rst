@@ -11,19 +11,72 @@ The first Gm cell set its common mode through PMOS triode degeneration devices
 driven by the sense amplifier. gm_cm_loop gave a phase margin of -131 degrees
 with the phi1 switches open. The loop had two low poles, the output node and the
 degeneration source node, which carries the gate-source capacitance of the large
-signal PMOS. We moved the control to small PMOS injection devices on the outputs,
-mirrored from the sense diode, so the source node left the loop. The margin is
-now 66 degrees at the worst condition at tt (gm_cm_loop, schematic).
+signal PMOS. The second cell moved the control to small PMOS injection devices
+on the outputs, which could only add pull-up current, so its output common mode
+collapsed to about 0.5 V at ss_cold and rose to 1.2 V at ff_hot.
 
-Gm common-mode range at the corners
------------------------------------
+The cell now keeps the loop out of the signal path. A replica half and a small
+amplifier set the bias of a sink that draws current through a fixed PMOS
+degeneration resistor, so the loop sees neither the outputs nor the phi1
+switches.
 
-With the injection devices the output common mode sits 80 mV above VSCM at tt,
-collapses to about 0.5 V at ss_cold (the injection cannot make up for the weak
-PMOS) and rises to 1.2 V at ff_hot (the PMOS alone exceeds the NMOS). The
-PMOS-to-NMOS current ratio of a bare inverter at a fixed input common mode moves
-too far over the corners. Not fixed yet. The gm_cm_stability row and the corner
-rows stay on the pending list.
+Subthreshold degeneration device
+--------------------------------
+
+A 20/0.5 um PMOS degeneration device gated by CMI gave the best THD of the
+cell alone, but it ran in subthreshold with a high gm/I and a large drain
+conductance. Its mismatch gave 5.8 mV of offset one sigma, and supply ripple
+on its drain gave 24 dB of rejection in the worst of 10 seeds (scratch runs of
+the cell alone at tt). A long 3/6 um device in strong inversion fixed both but
+spent ss_cold between triode and saturation, where the cell alone reached only
+-45 dB of THD. The fixed resistor with a sink beside it replaced both.
+
+Balance loop slow to start
+--------------------------
+
+With a 1.1 pF hold capacitor on CMI and 0.4 uA in the balance amplifier, CMI
+took about 1.4 us to settle after the supply ramp, and the first samples of
+ih_thd were taken before it had. The hold capacitor was removed, the tail was
+raised to about 1 uA and ih_thd now runs for 6 us.
+
+Bootstrapped switch charge at the start of phi1
+-----------------------------------------------
+
+Each bootstrapped switch drew about 17 fC from its Gm output and Cs as it turned
+on, 8 fC of it into the drain of the 4 um wide 5 V discharge cascode on the
+boosted gate. Cs started phi1 about 0.2 V below VRS, and the NMOS input of the
+Gm left saturation at the low end of the swing. The cascode is now 1 um wide
+and the switch draws about 9 fC (one switch with 15 fF and 75 fF on its
+terminals at tt). Holding the bottom plate at IN instead of VSS while off
+halved this again, but the boost then depended on the level of the Gm output,
+and at ss_cold the switches never turned on, so that change was dropped.
+
+Gm output shorts against the bootstrapped switches
+--------------------------------------------------
+
+The Gm output shorts closed on PH1B while the boosted gates were still
+discharging, and took a signal-dependent share of the sampled charge. With the
+shorts closed in phiR only, ih_thd improved from -46.3 dBc to -51.2 dBc at tt
+(scratch runs, reltol 5e-4).
+
+Gm output window at ff_hot
+--------------------------
+
+Both inputs of a half are saturated only while its output lies between the
+highest NMOS gate less Vtn and the lowest PMOS gate plus abs(Vtp). With the
+low LVT thresholds of ff_hot that window is 0.3 V wide. With 75 fF of Cs and
+VRS from a follower whose gate was at VDD, the outputs started phi1 at 1.14 V
+and ih_thd gave -46.6 dBc at ff_hot. Cs and Cdac are now 110 fF and the
+follower gate is the 75/80 VDD tap.
+
+Simulator noise in the charge records
+-------------------------------------
+
+With the project's reltol of 2e-3, the charge of each transfer carried about
+1 fC rms of error from the time-step control, which read as -26 dBc of THD at
+tt. Runs with reltol 1e-4 and 5e-4 gave -45.8 dBc and -45.4 dBc with 0.12 fC
+of residual (6 us at tt, on an earlier cell), so ih_thd and ih_psrr set
+reltol to 5e-4 in their control sections.
 
 Integrating MOSCAP out of the model bins
 ----------------------------------------

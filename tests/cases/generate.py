@@ -44,6 +44,30 @@ LOSS_START = 0.1
 LOSS_KICK = 0.02           # added between transfers, seen only at PH2 rising edges
 LOSS_CYCLES = 40
 
+# REFERENCE COMPARISON
+REFERENCE_CYCLES = 40
+REFERENCE_RUN = "tt_cycles_40.0_xin_0.25"
+STATE_STEP = 2.5e-3        # V of CIP - CIN per unit of loop state
+STATE_OFFSET = 0.3e-3      # keeps every comparator input off zero
+COMMON_LEVEL = 0.27
+COMMON_PATTERN = [-4e-3, 3e-3, 5e-3]
+FINE_STEP = 5e-9
+SMALL_DIFFERENTIAL = 0.04e-3
+SMALL_COMMON = 0.5e-3
+DIFFERENTIAL_CYCLE = 12
+COMMON_CYCLE = 20
+FLIP_CYCLE = 21
+DRIFT = 0.25e-3
+DRIFT_CYCLE = 30
+COMMON_ERROR = 3e-3
+COMMON_ERROR_CYCLE = 15
+DROPPED_CYCLE = 18
+TIE_CYCLE = 25
+TIE_INPUT = 0.03e-3
+COMMON_TIE_CYCLE = 22
+COMMON_TIE = 0.5e-3
+COMMON_STEP = 15e-3        # one extra sink cycle
+
 
 def write_record(path, names, columns):
     path.parent.mkdir(parents=True, exist_ok=True)
@@ -195,6 +219,121 @@ def loss_record(loss, cycles=LOSS_CYCLES, offset=0.0):
     return ["time", "v(ph2)", "v(cip)", "v(cin)"], [time, phase2, 0.27 + differential / 2, 0.27 - differential / 2]
 
 
+def loop_states(xin, cycles):
+    """Bits and integrator states of an ideal first-order loop, cycle 1 first."""
+    state, feedback, bits, states = 0.0, -1.0, [], []
+    for _ in range(cycles):
+        state += xin - feedback
+        feedback = 1.0 if state >= 0 else -1.0
+        bits.append(feedback > 0)
+        states.append(state)
+    return bits, states
+
+
+def reference_differential():
+    _, states = loop_states(MOD_XIN, REFERENCE_CYCLES)
+    return STATE_STEP * np.array(states) + STATE_OFFSET
+
+
+def comparison_records(bits, differential, common, fine=False, skip=()):
+    """mod.txt and vicm.txt of one run, with CIP and CIN still from the end of PH2 to the next PH2."""
+    corners = {"clk": [(0.0, 0.0)], "bs": [(0.0, 0.0)], "ckc": [(0.0, 0.0)],
+               "cip": [(0.0, COMMON_LEVEL)], "cin": [(0.0, COMMON_LEVEL)]}
+    previous_bit, previous = 0.0, (COMMON_LEVEL, COMMON_LEVEL)
+    for cycle, (bit, step, level) in enumerate(zip(bits, differential, common), start=1):
+        start = START + (cycle - 1) * PERIOD
+        corners["clk"] += [(start, 0.0), (start + 0.2e-9, VDD), (start + 25e-9, VDD), (start + 25.2e-9, 0.0)]
+        corners["bs"] += [(start + 2e-9, previous_bit), (start + 2.2e-9, VDD * bit)]
+        if cycle not in skip:
+            corners["ckc"] += [(start + 31e-9, 0.0), (start + 31.2e-9, VDD), (start + 48e-9, VDD), (start + 48.2e-9, 0.0)]
+        present = (level + step / 2, level - step / 2)
+        for name, old, new in zip(("cip", "cin"), previous, present):
+            corners[name] += [(start + 26e-9, old), (start + 30e-9, new)]
+        previous_bit, previous = VDD * bit, present
+    end = START + len(bits) * PERIOD
+
+    # Every corner of every waveform is a point of the record, so interpolation is exact.
+    points = [time for waveform in corners.values() for time, _ in waveform] + [end]
+    if fine:
+        points += list(np.arange(0.0, end, FINE_STEP))
+    time = np.unique(np.round(np.array(points), 13))
+    values = {name: np.interp(time, *zip(*waveform)) for name, waveform in corners.items()}
+    mod = (["time", "v(clk)", "v(bs)", "i(vdd)"], [time, values["clk"], values["bs"], np.full(len(time), -BASE_CURRENT)])
+    vicm = (["time", "cip", "cin", "ckc", "vicm"],
+            [time, values["cip"], values["cin"], values["ckc"], np.full(len(time), COMMON_LEVEL)])
+    return mod, vicm
+
+
+def write_comparison(folder, bench, run, records):
+    write_record(folder / bench / run / "mod.txt", *records[0])
+    write_record(folder / bench / run / "vicm.txt", *records[1])
+
+
+def reference_cases(folder):
+    bits, _ = loop_states(MOD_XIN, REFERENCE_CYCLES)
+    differential = reference_differential()
+    common = COMMON_LEVEL + np.resize(COMMON_PATTERN, REFERENCE_CYCLES)
+
+    standard = comparison_records(bits, differential, common, fine=True)
+
+    def case(name, run=REFERENCE_RUN, bits=bits, differential=differential, common=common, reference=standard, **options):
+        write_comparison(folder / name, "modulator_ref", run, reference)
+        write_comparison(folder / name, "modulator_cut", run, comparison_records(bits, differential, common, **options))
+
+    # Both corners of the agreeing case are off by known amounts below the limits.
+    close = differential.copy()
+    close[DIFFERENTIAL_CYCLE - 1] += SMALL_DIFFERENTIAL
+    shifted = common.copy()
+    shifted[COMMON_CYCLE - 1] -= SMALL_COMMON
+    for run in (REFERENCE_RUN, REFERENCE_RUN.replace("tt", "ss_cold")):
+        case("agree", run=run, differential=close, common=shifted)
+
+    # WRONG DECISIONS AND DRIFT
+    flipped = list(bits)
+    flipped[FLIP_CYCLE - 1] = not flipped[FLIP_CYCLE - 1]
+    case("bit_flip", bits=flipped)
+    drifted = differential.copy()
+    drifted[DRIFT_CYCLE - 1:] += DRIFT
+    case("drift", differential=drifted)
+    moved = common.copy()
+    moved[COMMON_ERROR_CYCLE - 1] += COMMON_ERROR
+    case("common_mode", common=moved)
+    case("missing_evaluation", skip=(DROPPED_CYCLE,))
+
+    # TIES
+    # The reference decides on an input within the limits, and the cut run goes the other way.
+    tied = differential.copy()
+    tied[TIE_CYCLE - 1] = TIE_INPUT
+    parted = tied.copy()
+    parted[TIE_CYCLE:] += 5e-3
+    parted_bits = bits[:TIE_CYCLE] + [not bit for bit in bits[TIE_CYCLE:]]
+    case("tie", bits=parted_bits, differential=parted,
+         reference=comparison_records(bits, tied, common, fine=True))
+
+    # The cut run sinks one cycle early and meets the reference again, or stays apart.
+    near = common.copy()
+    near[COMMON_TIE_CYCLE - 1] = COMMON_LEVEL + COMMON_TIE
+    early = near.copy()
+    early[COMMON_TIE_CYCLE] -= COMMON_STEP
+    case("common_tie", common=early, reference=comparison_records(bits, differential, near, fine=True))
+    apart = near.copy()
+    apart[COMMON_TIE_CYCLE:] -= COMMON_STEP
+    case("common_apart", common=apart, reference=comparison_records(bits, differential, near, fine=True))
+
+    short = comparison_records(bits[:30], differential[:30], common[:30])
+    for bench in ("modulator_ref", "modulator_cut"):
+        write_comparison(folder / "short", bench, REFERENCE_RUN, short)
+
+    # damaged copies of the agreeing case
+    source = folder / "agree"
+    for kind in ("missing_file", "missing_column", "garbled"):
+        for bench in ("modulator_ref", "modulator_cut"):
+            shutil.copytree(source / bench / REFERENCE_RUN, folder / kind / bench / REFERENCE_RUN)
+    (folder / "missing_file/modulator_cut" / REFERENCE_RUN / "vicm.txt").unlink()
+    drop_column(folder / "missing_column/modulator_cut" / REFERENCE_RUN / "vicm.txt", "ckc")
+    garble(folder / "garbled/modulator_cut" / REFERENCE_RUN / "vicm.txt", "garbled")
+
+
 # CORRUPTIONS
 
 def drop_column(path, name):
@@ -233,7 +372,7 @@ def broken_set(folder, source, files, column, kinds=("missing_column", "garbled"
 
 
 def main():
-    for folder in ("modulator", "ih_thd", "ih_psrr", "gm_cm_loop", "ih_loss"):
+    for folder in ("modulator", "ih_thd", "ih_psrr", "gm_cm_loop", "ih_loss", "reference"):
         shutil.rmtree(CASES / folder, ignore_errors=True)
 
     # MODULATOR
@@ -286,6 +425,9 @@ def main():
     write_record(CASES / "ih_loss/missing_file/loss_moscap.txt", *loss_record(LOSS["moscap"]))
     broken_set(CASES / "ih_loss", CASES / "ih_loss/decay", ["loss_moscap.txt", "loss_mim.txt"], "cin",
                ("missing_column", "garbled", "nan", "truncated"))
+
+    # REFERENCE COMPARISON
+    reference_cases(CASES / "reference")
 
 
 if __name__ == "__main__":
