@@ -40,3 +40,15 @@ layout:
 	rm -f build/layout/cutloss_ih_core.gds
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/cutloss_ih_core.tcl </dev/null
 	test -s build/layout/cutloss_ih_core.gds
+
+# FINE-STEP REFERENCE
+# modulator_dc cut to REFERENCE_CYCLES beside the same circuit with a 20 ps step, at each
+# corner. Kept out of CI, because each reference run takes about nine minutes of CPU.
+REFERENCE_CORNERS := tt,ss_cold,ff_hot
+REFERENCE_CYCLES := 40
+
+.PHONY: reference
+
+reference: setup
+	signoff sim tests/reference.toml modulator_cut modulator_ref --corner $(REFERENCE_CORNERS) --at xin=0.25 --at cycles=$(REFERENCE_CYCLES) -j 2 --out build/reference
+	$(PYTHON) -m cutloss.reference build/reference/spec $(REFERENCE_CORNERS)

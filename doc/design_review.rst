@@ -260,3 +260,44 @@ CMI) and read by a second reviewer, whose findings follow in the next table.
      - serious
      - Cs and Cdac are now 110 fF and VRS sits near the middle of the output window. The crossings are run as their own make target
      - ih_thd at the corners, crossings (pending)
+
+A second reviewer who had no part in the change read the specification and the
+plan with the fixed degeneration resistor and the sink, sized the devices the
+plan leaves open, and worked the cases below with DC, AC and transient runs of
+the kit models (the Gm cells and Cs alone, 64 static pairs for THD, 10 seeds
+for mismatch).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 30 8 25 15
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - VRS above the output window at ff_hot
+     - A 75/80 VDD follower set to 0.91 V at tt gives 1.11 V at ff_hot, where the Gm and Cs alone reach -45.2 dBc. VRS up to 1.045 V keeps -50 dBc, and 0.45 VDD keeps -59.4 dBc or better at all seven corners and crossings
+     - serious
+     - Still open. The full ih_thd bench measures it at every corner. Resetting Cs and Cdac to a buffer of VSCM is the proposed fix
+     - ih_thd (pending: vrs_tracking)
+   * - Common-mode sinks run out of capacity
+     - 115 fC a side to remove at tt against 110 fC in a 22 ns phi1, 163 fC against 159 fC at ff_hot, 93 fC against 91 fC at ss, 100 C, 1.62 V
+     - serious
+     - Still open. The lower VRS above would cut the demand to 93 fC, 114 fC and 82 fC, and the sinks want about 7 uA with 25 % of margin
+     - vicm_settled at every corner (pending: cm_sink_capacity)
+   * - Offset over the plan's budget
+     - 2.4 mV rms and 3.74 mV at worst over 10 seeds at tt for one cell, 4 of 10 over 0.01 FS, about a sixth of the variance from the sink
+     - serious
+     - Still open. Larger input devices or a smaller sink share, then the offset run
+     - offset run (pending: offset_mismatch)
+   * - Gm power over its budget
+     - 13 uA a cell at tt, 47 uW for both cells against 35 uW, the sink 8 times the signal current
+     - minor
+     - Still open. Sharing one replica between the two cells or a 100 kOhm degeneration would halve it. The 200 uW row is measured by modulator_dc
+     - power
+   * - Balance loop loosely specified
+     - The plant from CMI to RO has a gain of 0.09 at ss_cold, so the OTA needs about 60 dB of gain to hold RO within a few millivolts
+     - minor
+     - The OTA and its compensation are in the cell, and gm_cm_loop shows 79 to 82 degrees at the three corners with a loop gain above one
+     - gm_cm_stability, core_cm_stability

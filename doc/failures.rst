@@ -127,3 +127,19 @@ longer common-mode injection devices (w=2 l=4) gave -44.2 dBc instead of -39.6 d
 before the sink fix, so the Gm output conductance is part of it, but that change
 cut the common-mode phase margin to 52 degrees and was not kept. The row is on the
 pending list.
+
+Modulator decisions depended on the time step at the corners
+------------------------------------------------------------
+
+Against 20 ps reference runs of 40 cycles at x = 0.25, the breakpoint window of
+the first deck (28.5 ns to 33 ns after each CLK rise) agreed at tt, but at
+ff_hot it decided +5.6 mV with the wrong sign in cycle 5, and at ss_cold the
+common-mode sink fired a cycle early. The kit cells carry no junction
+capacitance, so their nodes hold less charge than chgtol and the truncation
+control stepped over the delay line of the phase generator. PH2 came out 2.2 ns
+to 4.0 ns against 3.81 ns, and CKC moved with it, out of the fixed window. The
+deck now sets trtol=1, which holds PH2 within 3 % of the 20 ps run, and paces
+the step with an XSPICE triangle source at 16 GHz from each CKC rise until both
+StrongARMs are 0.1 VDD apart. `make reference` agrees at the three corners, at
+about twice the CPU of the old deck. Note that any XSPICE device forces trtol
+to 1, which only `set xtrtol` changes.

@@ -31,34 +31,34 @@ doc/failures.rst.
 
 ## Results
 
-Nothing has been drawn or extracted yet, so every figure is from the schematic
-(transistors of the kit with junction areas and estimated wire loads). The
-figures come from the CI run of commit de4860b (`.ci/run` in a clean clone, which
-runs `signoff run signoff/cutloss.toml` whole at tt, ss_cold and ff_hot). The
-worst figure of each row is given at each corner. The rows that are not met are
-listed with their best figures in signoff/pending, which CI prints.
+The core cutloss_ih_core is drawn and every row of signoff/cutloss.toml simulates
+its C-only extraction. The figures below come from `.ci/run` in a clean clone
+with an empty HOME for commit dd6f548 (extracted core, the other blocks
+schematic), unless a row says otherwise. Rows not met are listed with their best
+figures in signoff/pending, which CI prints.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| function_tt: density error at five inputs | at most 0.02 FS | 0.0078 | | | met |
-| density_error | at most 0.02 FS | 0.0078 | 0.039 | 0.0625 | pending |
-| power (tt, five inputs) | at most 200 uW | 71.5 | | | met |
-| ih_thd | at most -50 dBc | -50.7 | -30.6 | -48.7 | pending |
-| ih_psrr | at least 30 dB | 67.5 | 47.6 | 64.3 | met |
-| ih_psrr_mismatch (10 samples at tt) | at least 30 dB | -3.5 to 39.6 | | | pending |
-| gm_cm_stability | at least 60 deg | 66.0 | no value | 68.4 | pending |
-| comparator_delay | at most 10 ns | 0.57 | 1.29 | 0.38 | met |
-| vicm_settled (project row) | within 40 mV of 0.15 VDD | 7.0 | -13.4 | -23.8 | met |
-| technique_gain (project row) | at most 0.7 | 0.51 | 0.33 | 0.76 | pending |
+| function_tt: density error at five inputs | at most 0.02 FS | 0.0156 | | | met |
+| density_error | at most 0.02 FS | 0.0156 | 0.0156 (x = -0.5 to 0) | no value in 25 min | pending |
+| power (tt, five inputs) | at most 200 uW | 108.4 | | | met |
+| ih_thd | at most -50 dBc | -57.2 | -57.0 | -55.9 | met |
+| ih_psrr | at least 30 dB | 65.7 | 56.1 | 66.3 | met (schematic run) |
+| ih_psrr_mismatch (10 samples at tt) | at least 30 dB | 20.0 to 28.7 | | | pending (schematic run) |
+| gm_cm_stability | at least 60 deg | 80.0 | 82.5 | 79.2 | met (schematic run) |
+| core_cm_stability (cutloss_core.toml, extracted) | at least 60 deg | 78.6 | 80.0 | 78.3 | met (scratch copy of the core configuration) |
+| comparator_delay | at most 10 ns | 0.57 | 1.29 | 0.38 | met (schematic run) |
+| vicm_settled (project row) | within 40 mV of 0.15 VDD | 13.5 | -5.9 | no value in 25 min | pending |
+| technique_gain (project row) | at most 0.7 | 0.53 | 0.37 | 0.92 | pending (schematic run) |
 | clkgen_* (project rows) | phi1 >= 22 ns, phi2 3 to 10 ns, phiR >= 13 ns, gap >= 0.3 ns | met | met | met | met |
 | model_sndr, model_agreement, decimator rows | | | | | not built, pending |
 
-Other figures of the same run: loss per cycle at tt of 1.22 % with the MOSCAP
-arrays against 2.39 % with MIM capacitors (ih_loss), charge at full scale of
-25.4 fC (ih_thd), VICM of 0.276 V at cycle 33 (modulator_dc, x = 0.5), power of
-47 uW at ss_cold and 108 uW at ff_hot. The phase generator gives phi1 of 24.0 ns
-to 24.6 ns, phi2 of 3.72 ns (ss_cold) to 5.15 ns (tt), phiR of at least 18.7 ns and
-at least 0.38 ns of non-overlap (ff_hot).
+The rows marked "schematic run" were taken with `signoff sim` on the working
+tree while the core was built, before the layout key was added, and are repeated
+on the extracted core by CI. signoff/cutloss_core.toml gave SIGNOFF PASS in the
+working tree (zero DRC errors, LVS match, the planted layout fault caught,
+cutloss_ih_core.area_um2 = 6709.7). Power at the other corners is 58 uW at
+ss_cold (CI run above).
 
 ## Set-up and commands
 
@@ -75,15 +75,15 @@ On a fresh machine, these two commands do all the set-up and run the main job
 
 `make dc` prints each row of modulator_dc at tt, and its exit status stays
 non-zero while any of them is unmet (model_agreement is, until the model exists).
-`make test` runs the measurement tests with pytest, then `signoff run` whole on
-each configuration in signoff/. CI (.ci/run) installs what is missing and runs
+`make test` runs the measurement tests with pytest, draws the core (`make layout`),
+then runs `signoff run` whole on each configuration in signoff/. CI (.ci/run) installs what is missing and runs
 `make test`.
 
-One modulator run of 288 cycles takes 319 s to 352 s of CPU on one thread at tt
-(modulator_dc at xin = 0.5 and -0.25, two runs side by side, schematic), which is
-over the 5-minute budget and on the pending list. The whole of CI (`.ci/run` in
-a clean clone with an empty HOME) took 1337 s of wall time on 8 cores for commit
-de4860b and 1025 s for commit 6d9e339, which gave the same figures.
+One modulator run of 288 cycles takes about 12 minutes of CPU on one thread at tt
+with the current Gm cell and time-step pacer (30 cycles in 74 s, schematic), which
+is over the 5-minute budget and on the pending list. The bench is allowed 25
+minutes in signoff/cutloss.toml. The whole of CI for commit dd6f548 ran for more than 50 minutes of wall time
+on 8 cores, most of it the 15 modulator runs.
 
 ## Blocks and ports
 
@@ -95,10 +95,10 @@ specification where the table says so.
 |---|---|---|
 | cutloss_clkgen | VDD VSS CLK RST_N PH1 PH1B PH2 PH2B PHR PHRB CKC RST | phases and reset, kit standard cells |
 | cutloss_bootsw | VDD VSS PH PHB IN OUT | bootstrapped NMOS switch, four on PH1 |
-| cutloss_gm | VDD VSS INP INN VSCM OUTP OUTN CMO CMI | inverter Gm with its common-mode loop (CMO and CMI added, joined in the core) |
+| cutloss_gm | VDD VSS INP INN VSCM OUTP OUTN CMO CMI | inverter Gm whose PMOS degeneration drop sets the common mode, through a sink biased by a replica half and a balance amplifier (CMO and CMI added, joined one level up) |
 | cutloss_moscap | VDD VSS CSP CSN CDP CDN CIP CIN | sampling, DAC and integrating MOSCAPs |
-| cutloss_ih_core | VDD VSS INP INN DINP DINN VSCM GMP GMN GDP GDN CSP CSN CDP CDN CIP CIN | two Gm cells and the MOSCAP arrays |
-| cutloss_ih_sw | VDD VSS PH1 PH1B PH2 PH2D PH2X PHR PHRB RST GMP GMN GDP GDN CSP CSN CDP CDN CIP CIN VRS VICM | phi2 transfer and DAC steering, phiR reset, Gm output shorts, RST precharge (changed: steered phi2 gates, VRS) |
+| cutloss_ih_core | VDD VSS INP INN DINP DINN VSCM GMP GMN GDP GDN CSP CSN CDP CDN CIP CIN CMOS CMIS CMOD CMID | two Gm cells and the MOSCAP arrays, drawn (CMOS to CMIS and CMOD to CMID joined in cutloss_ih, so the loops break at the core's ports) |
+| cutloss_ih_sw | VDD VSS PH2 PH2D PH2X PHR PHRB RST GMP GMN GDP GDN CSP CSN CDP CDN CIP CIN VRS VICM | phi2 transfer and DAC steering, phiR reset, Gm output shorts in phiR, RST precharge (changed: steered phi2 gates, VRS, no PH1) |
 | cutloss_dac | VDD VSS PH2 Y YB PH2D PH2X | steering of the phi2 DAC transfer by the decision (changed: steers the transfer, not the Gm inputs) |
 | cutloss_ref | VDD VSS RST VCM REFP REFN VSCM VICM VRS VBN | divider, VRS follower, sink bias, RST precharge branch (RST, VRS, VBN added) |
 | cutloss_comp | VDD VSS CKC PH1 RST INP INN Y YB BS | StrongARM, NAND latch, BS retimed at PH1 (PH1 added) |
@@ -116,23 +116,80 @@ with its next stage, and inputs come through a real source impedance.
 | Bench | What it runs | Prints |
 |---|---|---|
 | modulator_dc | cutloss_mod from a supply ramp with every node at zero, RST_N low for exactly four cycles, 288 cycles at one DC input (`at` xin) | density_error, offset, full_scale_error, power_uw, vicm_33, vicm_288, vicm_error_33_mv |
-| ih_thd | integrate-and-hold fixture (phases, reference, cutloss_ih, comparator and steering as loads) with a coherent full-scale sine, charge probes between the phi2 switches and Ci | thd_dbc, q_fs_fc |
+| ih_thd | integrate-and-hold fixture (phases, reference, cutloss_ih, comparator and steering as loads) with a coherent full-scale sine for 6 us, charge probes between the phi2 switches and Ci, the last 64 transfers | thd_dbc, q_fs_fc |
 | ih_psrr | the same fixture with 10 mV of 1 MHz ripple on VDD and a 10 mV calibration tone at 1.75 MHz, 10 mismatch samples at tt | psrr_db |
 | ih_loss | the same fixture twice, with the MOSCAP arrays and with MIM capacitors of equal phi1 capacitance, decaying with zero input | loss_moscap, loss_mim, loss_ratio |
-| gm_cm_loop | each Gm cell with its switches and MOSCAPs, loop broken at CMI, phi1 switches open and closed, reset and end-of-phi1 levels | phase_margin_deg (the lowest) |
+| gm_cm_loop | cutloss_ih_core with its bootstrapped switches and cutloss_ih_sw, both balance loops broken at the core's ports (CMOS to CMIS, CMOD to CMID), with phi1 switches closed and with the outputs shorted in phiR; a second core loads the amplifier outputs | phase_margin_deg (the lowest) |
 | comparator | cutloss_comp at plus and minus 1 mV about VICM, loaded by cutloss_dac | decision_ns (the worse sign) |
 | clkgen | cutloss_clkgen with estimated phase loads | phi1_ns, phi2_ns, phi2_max_ns, phir_ns, nonoverlap_ns |
 
 gm_cm_loop is a small-signal AC analysis, so its phase levels are static and it is
-not clocked. modulator_dc carries an idle source whose breakpoints hold the time
-step short while the comparators evaluate, because with 2 ns steps ngspice
-resolved a few millivolts at the StrongARM inputs with the wrong sign.
+not clocked. ih_thd and ih_psrr set reltol to 5e-4 in their control sections,
+because the project's 2e-3 left about 1 fC of simulator noise on each transfer
+(doc/failures.rst). modulator_dc runs with trtol=1 and a step pacer. The kit cells have no
+junction capacitance, so with the default truncation tolerance the delay line of
+the phase generator was stepped over and PH2 came out up to 30 % off at the
+corners. The pacer is an XSPICE triangle source whose vertices are breakpoints.
+A behavioural source runs it at 16 GHz from each CKC rise until both StrongARMs
+are 0.1 VDD apart, so each evaluation is taken in steps of about 31 ps wherever
+CKC falls at a corner.
 
 The project adds its own rows to the specification's in signoff/cutloss.toml:
 vicm_settled (VICM at cycle 33 within 40 mV of 0.15 VDD after four reset cycles),
 technique_gain (loss_moscap over loss_mim at most 0.7) and the phase widths of the
 plan (clkgen_*). One planted fault, tests/faults/comparator_inputs_swapped.patch,
 swaps the comparator's input gates and must fail comparator_delay.
+
+## Reference run
+
+`make reference` runs modulator_dc cut to 40 cycles beside modulator_ref, the
+same circuit with a 20 ps step, at x = 0.25 at tt, ss_cold and ff_hot
+(tests/reference.toml, not run by CI, about 35 minutes of CPU).
+py/cutloss/reference.py compares them from the fifth cycle on, BS at every
+falling CLK edge, and CIP - CIN and the common mode against VICM at every CKC
+rise. The limits are 0.2 mV and 2 mV. A decision that the reference takes on
+less than 0.2 mV may go the other way, which ends the comparison for BS, or
+excuses one cycle for the common mode, whose loop brings the runs together
+again. Any other difference fails.
+
+The last result was taken on the cells of commit 80bb6e1 (the earlier Gm cell
+and bootstrapped switch), with the deck of this commit, and has not been run
+again on the present cells:
+
+| Corner | Cycles compared | CIP - CIN | Common mode | Smallest input | Note |
+|---|---|---|---|---|---|
+| tt | 41 of 41 | 0.058 mV | 0.35 mV | 0.063 mV | |
+| ss_cold | 40 of 41 | 0.144 mV | 0.77 mV | 0.024 mV | BS parts in cycle 41 after a decision on 0.073 mV |
+| ff_hot | 41 of 41 | 0.036 mV | 1.0 mV | 0.155 mV | one common-mode cycle excused after a decision 1.7 mV from VICM |
+
+## Gm cell
+
+Each half of a Gm cell is an inverter (NMOS 0.6/20 um, PMOS 2/10 um, both LVT)
+whose PMOS source sits on a fixed triode resistor (1/4 um, gate at VSS). A long
+NMOS sink gated by CMI draws extra current through that resistor, so the
+degeneration drop sets the common-mode current of the half, and the sink carries
+no signal. CMI comes from a replica half held at an output of VSCM by a small
+balance amplifier. The loop lives in the replica alone, so it sees neither the
+outputs nor the phi1 switches. The plan and the figures of the cell alone are in
+doc/architecture.rst (section Gm cell), the two reviews of the change in
+doc/design_review.rst, and the designs that were tried on the way in
+doc/failures.rst.
+
+## Drawn core
+
+cutloss_ih_core is drawn by one Magic Tcl script, layout/cutloss_ih_core.tcl,
+from the kit's device generators (`make layout`, written to build/layout/ and
+never committed). The signal and DAC Gm devices alternate ABBA in each row, Cs
+and Cdac form a cross-coupled quad inside a ring of dummies, and Ci is four
+16 um by 16 um units a side in a common-centroid array. signoff/cutloss_core.toml
+(kind analog) holds the core to zero DRC errors, an LVS match and the row
+core_cm_stability on its C-only extraction, with the planted layout fault
+tests/faults/ci_unit_on_other_side.patch (one Ci unit wired to the other side),
+which lvs catches. signoff/cutloss.toml gives the core its layout, so every row
+there simulates the extracted core. The core is 94.3 um by 71.2 um (6710 um2,
+signoff's cutloss_ih_core.area_um2) against a budget of 3000 um2, which stays
+on the pending list. doc/core_layout.png was made by
+`make layout` and then `$PYTHON_EXE layout/core_png.py build/layout/cutloss_ih_core.gds doc/core_layout.png 900`.
 
 ## Common mode and the MOSCAP regions
 
@@ -142,7 +199,7 @@ whether (CIP + CIN)/2 is above VICM. If it is, two matched saturated NMOS sinks,
 mirrored from a resistor-fed reference, pull CIP and CIN during the next phi1,
 while Ci is isolated. The sinks swap sides on every enabled cycle, so their
 mismatch alternates in sign. The path removes the common-mode charge that Cs and
-Cdac bring from their reset level, about 60 fC a side a cycle at tt (by hand from the C-V curve of the sampling MOSCAP). RST_N
+Cdac bring from their reset level, about 90 fC a side a cycle at tt with 110 fF Cs and Cdac reset to about 0.91 V (by hand from the C-V curve of the sampling MOSCAP). RST_N
 precharges CIP and CIN to VICM through a 2 kOhm branch of the divider that
 conducts only during reset.
 
@@ -157,7 +214,7 @@ The capacitances below come from single-device AC runs of the kit models at tt
 
 | MOSCAP | Device | phi1 | phi2 | phiR |
 |---|---|---|---|---|
-| Cs, Cdac (75 fF at 0.81 V) | nfet_01v8, gate to the node, S/D/B at VSS | strong inversion, 0.6 V to 1.0 V | depletion and weak inversion at VICM, about 33 fF | strong inversion at VRS |
+| Cs, Cdac (110 fF near 0.9 V) | nfet_01v8, gate to the node, S/D/B at VSS | strong inversion, about 0.65 V to 0.97 V at tt | depletion and weak inversion at VICM, about 50 fF | strong inversion at VRS |
 | Ci (7.5 pF) | pfet_01v8, gate to the node, S/D/n-well at VDD | strong inversion at VICM, isolated | strong inversion at VICM | strong inversion at VICM, isolated |
 
 ## Measurement package
