@@ -40,25 +40,23 @@ figures in signoff/pending, which CI prints.
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
 | function_tt: density error at five inputs | at most 0.02 FS | 0.0156 | | | met |
-| density_error | at most 0.02 FS | 0.0156 | 0.0156 (x = -0.5 to 0) | no value in 25 min | pending |
+| density_error | at most 0.02 FS | 0.0156 | 0.0156 | 0.0156 | met |
 | power (tt, five inputs) | at most 200 uW | 108.4 | | | met |
 | ih_thd | at most -50 dBc | -57.2 | -57.0 | -55.9 | met |
-| ih_psrr | at least 30 dB | 65.7 | 56.1 | 66.3 | met (schematic run) |
-| ih_psrr_mismatch (10 samples at tt) | at least 30 dB | 20.0 to 28.7 | | | pending (schematic run) |
-| gm_cm_stability | at least 60 deg | 80.0 | 82.5 | 79.2 | met (schematic run) |
-| core_cm_stability (cutloss_core.toml, extracted) | at least 60 deg | 78.6 | 80.0 | 78.3 | met (scratch copy of the core configuration) |
-| comparator_delay | at most 10 ns | 0.57 | 1.29 | 0.38 | met (schematic run) |
-| vicm_settled (project row) | within 40 mV of 0.15 VDD | 13.5 | -5.9 | no value in 25 min | pending |
-| technique_gain (project row) | at most 0.7 | 0.53 | 0.37 | 0.92 | pending (schematic run) |
+| ih_psrr | at least 30 dB | 47.6 | 57.1 | 37.8 | met |
+| ih_psrr_mismatch (10 samples at tt) | at least 30 dB | 12.4 to 43.0 (2 of 10 below) | | | pending |
+| gm_cm_stability | at least 60 deg | 78.0 | 79.5 | 77.6 | met |
+| core_cm_stability (cutloss_core.toml) | at least 60 deg | met | met | met | met |
+| comparator_delay | at most 10 ns | 0.57 | 1.29 | 0.38 | met |
+| vicm_settled (project row) | within 40 mV of 0.15 VDD | 13.5 | -5.9 | -0.9 | met |
+| technique_gain (project row) | at most 0.7 | 0.58 | 0.34 | 0.94 | pending |
 | clkgen_* (project rows) | phi1 >= 22 ns, phi2 3 to 10 ns, phiR >= 13 ns, gap >= 0.3 ns | met | met | met | met |
 | model_sndr, model_agreement, decimator rows | | | | | not built, pending |
 
-The rows marked "schematic run" were taken with `signoff sim` on the working
-tree while the core was built, before the layout key was added, and are repeated
-on the extracted core by CI. signoff/cutloss_core.toml gave SIGNOFF PASS in the
-working tree (zero DRC errors, LVS match, the planted layout fault caught,
-cutloss_ih_core.area_um2 = 6709.7). Power at the other corners is 58 uW at
-ss_cold (CI run above).
+signoff/cutloss_core.toml gave SIGNOFF PASS in the same run (zero DRC errors,
+LVS match, the planted layout fault caught, cutloss_ih_core.area_um2 = 6709.7).
+Power is 58 uW at ss_cold and 183 uW at ff_hot. The offset run, the crossings
+and the model are not built yet (signoff/pending).
 
 ## Set-up and commands
 
@@ -82,8 +80,8 @@ then runs `signoff run` whole on each configuration in signoff/. CI (.ci/run) in
 One modulator run of 288 cycles takes about 12 minutes of CPU on one thread at tt
 with the current Gm cell and time-step pacer (30 cycles in 74 s, schematic), which
 is over the 5-minute budget and on the pending list. The bench is allowed 25
-minutes in signoff/cutloss.toml. The whole of CI for commit dd6f548 ran for more than 50 minutes of wall time
-on 8 cores, most of it the 15 modulator runs.
+minutes in signoff/cutloss.toml. The whole of CI for commit dd6f548 took 3052 s of wall time on 8 cores
+(391 minutes of CPU), most of it the 15 modulator runs.
 
 ## Blocks and ports
 
