@@ -105,8 +105,8 @@ and body at VSS). In phi1 they sit near 0.9 V in inversion (about
 (about 3 fF/um2), so the charge left behind on each transfer falls by about
 2.3 times against a MIM capacitor of equal phi1 capacitance (single-device AC
 runs of the kit models at tt, schematic). With switches, wiring and the
-common-mode path, ih_loss measures a loss per cycle of 0.51 times that of MIM
-capacitors at tt (CI run of commit de4860b, schematic). Ci is a pfet_01v8
+common-mode path, ih_loss measures a loss per cycle of 0.58 times that of MIM
+capacitors at tt (CI run of commit dd6f548, extracted core). Ci is a pfet_01v8
 MOSCAP (gate = CIP or CIN, source, drain and n-well at VDD) in strong inversion at VICM, 7.5 pF a side. The comparator
 has a PMOS input pair for its 0.27 V input common mode. The phi2 switches
 are NMOS with their gates at VDD and pass easily at VICM.

@@ -201,11 +201,12 @@ Cdac bring from their reset level, about 90 fC a side a cycle at tt with 110 fF 
 precharges CIP and CIN to VICM through a 2 kOhm branch of the divider that
 conducts only during reset.
 
-VICM is 0.276 V at tt at cycle 33 (0.15 VDD is 0.270 V), and stays within
-14 mV of 0.15 VDD at cycle 33 at ss_cold and 24 mV at ff_hot (modulator_dc,
-CI run above). The path moves the common-mode charge with saturated sinks, so its
-differential leak is only their output conductance. It adds about 0.6 % of loss
-in each enabled cycle, which is counted in the ih_loss figures.
+VICM is 13.5 mV above 0.15 VDD at tt at cycle 33, 5.9 mV below it at ss_cold
+and 0.9 mV below it at ff_hot at worst over the five inputs (modulator_dc,
+CI run of commit dd6f548, extracted core). The path moves the common-mode charge with saturated sinks, so its
+differential leak is only their output conductance. It added about 0.6 % of loss
+in each enabled cycle in a scratch run of cutloss_cm alone (schematic, first
+cut), and it is counted in the ih_loss figures.
 
 The capacitances below come from single-device AC runs of the kit models at tt
 (schematic), not from the modulator runs.
