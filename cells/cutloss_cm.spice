@@ -1,10 +1,10 @@
 .subckt cutloss_cm VDD VSS PH1 RST EN CIP CIN VBN
 
 * SINKS
-* Twice the VBN reference, about 5 uA each, wide so that they run in weak inversion and stay
-* saturated at VICM, where their differential leak is only a small gds.
-XsinkA DRAINA VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XsinkB DRAINB VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* 2.75 times the VBN reference, about 7 uA each, so they remove the charge of Cs and Cdac with
+* margin at ff_hot. Wide, so they run in weak inversion and stay saturated at VICM.
+XsinkA DRAINA VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=22 l=2 ad=6.38 as=6.38 pd=44.58 ps=44.58
+XsinkB DRAINB VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=22 l=2 ad=6.38 as=6.38 pd=44.58 ps=44.58
 
 * SWAP FLIP-FLOP
 * Toggles at the end of every enabled phi1, so each sink alternates between CIP and CIN.

@@ -92,7 +92,7 @@ cutloss_cm:
   (CIP + CIN)/2 is above VICM, and its NAND latch holds the decision
   through the next phi1.
 - When enabled, two matched saturated NMOS sinks (mirrored from VBN) pull CIP
-  and CIN during that phi1, about 5 uA each, switched at their drains so that
+  and CIN during that phi1, about 7 uA each, switched at their drains so that
   VBN stays static, while Ci is isolated from Cs and
   Cdac. A flip-flop toggled by every enabled cycle swaps which sink pulls
   which node, so sink mismatch alternates in sign and does not show as a

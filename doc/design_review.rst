@@ -301,3 +301,58 @@ for mismatch).
      - minor
      - The OTA and its compensation are in the cell, and gm_cm_loop shows 79 to 82 degrees at the three corners with a loop gain above one
      - gm_cm_stability, core_cm_stability
+
+Review of the reset-level servo
+-------------------------------
+
+Scratch runs of ih_psrr pointed at the reset level of Cs and Cdac, so a change
+was planned that resets them to VSCM through a servo follower (an NMOS-input
+amplifier driving an NMOS follower, with a preset of the follower gate in
+RST), as a second feedback amplifier. A reviewer who had no part in it read the
+specification and the changed plan and worked the cases below with its own
+decks of the kit models (schematic, four MOSCAP loads with modelled switches,
+double-injection loop gain, 20 fixed mismatch seeds). The reviewer did not
+run ih_psrr or the modulator. Five further mismatch samples with an ideal
+VSCM reset then gave 14.1 dB to 38.9 dB, so the level is not the cause of the
+missed supply rejection, and the servo was not built. The findings stay here
+for the next change of the reset level.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 30 8 25 15
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - The loop holds the mean of VRS, not its level at release
+     - The follower recovers with about 39 ns against a 13 ns to 18 ns phiR, so Cs leaves phiR 10 mV to 41 mV below VSCM over the corners
+     - serious
+     - Not built. Sensing VRS in the last 3 ns of phiR on a 130 fF hold brought the release level within 6 mV in the reviewer's runs
+     - none, servo not built
+   * - Amplifier mirror in triode at ss_cold
+     - The follower body at VSS needs GI at 1.397 V, leaving 0.22 V for a 0.25 V Vdsat, and the loop gain falls to 8 dB at 30 uA of load
+     - serious
+     - Not built. A 4/2 um mirror and a follower in its own p-well
+     - none, servo not built
+   * - Preset in RST does not start the loop
+     - 0.75 VDD is below the gate level the loop needs at every corner, and at ss_cold the level is still 212 mV low at cycle 20
+     - serious
+     - Not built. A 2 kOhm preset branch enabled in RST, centred on the needed level, and released about 10 cycles before RST
+     - none, servo not built
+   * - Offset of the servo
+     - 4.1 mV one sigma over 20 seeds with no load, mostly from the 2 um2 mirror
+     - minor
+     - Not built
+     - none
+   * - VRS does not carry the ripple of VSCM
+     - VRS/VDD is 0.36 at -55 degrees at 1 MHz against 0.45 for VSCM
+     - minor
+     - Not built. Part of the gate capacitance to VDD would make it follow
+     - none
+   * - Reset switch at 0.45 VDD at ss_cold
+     - The Cs node lags VRS by 7 mV to 13 mV at release with the PMOS side nearly off
+     - minor
+     - Not built, the reset level stays at the 75/80 follower
+     - none

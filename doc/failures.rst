@@ -143,3 +143,78 @@ the step with an XSPICE triangle source at 16 GHz from each CKC rise until both
 StrongARMs are 0.1 VDD apart. `make reference` agrees at the three corners, at
 about twice the CPU of the old deck. Note that any XSPICE device forces trtol
 to 1, which only `set xtrtol` changes.
+
+Reset released on the edge that starts phi2
+-------------------------------------------
+
+RST followed RST_N on the falling CLK edge, the same edge that starts PH2, so
+the first transfer after reset raced the turn-off of the Ci precharge, and
+the CI deck and the 20 ps reference differed by 0.1 mV to 0.3 mV in cycle 5.
+The reset flip-flop is now clocked by the end of the phi2 delay line, so RST
+falls after the first PH2 has ended (234.5 ns to 236.1 ns against a 225 ns
+CLK fall at the three corners, clkgen bench, schematic).
+
+Steered phi2 pulses against the reset phase
+-------------------------------------------
+
+PH2D and PH2X come one and2 gate after PH2, so a late fall could overlap PHR
+and join VRS to Ci through the DAC transfer and reset switches. The clkgen
+bench now loads cutloss_dac for each decision and prints the shortest gap,
+0.36 ns at ff_hot, 0.51 ns at tt and 0.94 ns at ss_cold (schematic), held by
+the project row clkgen_steering.
+
+Supply rejection over the mismatch run
+--------------------------------------
+
+ih_psrr_mismatch misses in some samples at tt (20.0 dB to 28.7 dB on the
+schematic, 12.4 dB to 43.0 dB on the extracted core). In every sample each
+side carries 1.8 fC to 3.1 fC of 1 MHz common-mode charge per transfer from the
+10 mV ripple, and a failing sample turns 3 % to 8 % of it into differential
+charge (scratch runs of ih_psrr at tt, schematic). The differential part does
+not scale with the common-mode part, so it is not one mismatched capacitor
+sharing a common-mode step. Three attempts, none of which closed the row:
+
+- Mismatch on one block at a time (seed 1): 44 dB for the Gm cells alone,
+  38 dB for the switches and MOSCAPs alone, 60 dB for the common-mode path
+  alone, 20 dB with everything, so no single group carries it.
+- Cs and Cdac reset to VSCM instead of the 75/80 follower, from an ideal
+  source (scratch). On the netlist of seed 1 the row rose from 20.0 dB to
+  37.7 dB, while the old level held free of ripple gave 19.3 dB. Over five
+  samples with the changed netlist it gave 14.1 dB to 38.9 dB, so the level
+  alone is not the cause. A transistor servo for that level was designed and
+  reviewed (Design review, reset-level servo) but not built.
+- The balance amplifier of the Gm replica loop at four times its tail
+  current, so that CMI follows the ripple (phase margin still 75 to 79 degrees).
+  Eight samples gave 21.0 dB to 32.6 dB, about the spread of the cell as it
+  stands, and the change was dropped.
+
+The bang-bang common-mode path does modulate its enable pattern at 1 MHz (63 %
+of cycles enabled, with the pattern changing over each ripple period), but the
+differential probe charge follows the supply directly, not the integrating
+common mode (regression over 80 transfers of seed 1), so the sinks are not the
+main path either. The row stays pending.
+
+Loss gain at ff_hot
+-------------------
+
+technique_gain is 0.94 at ff_hot against at most 0.7 (CI, extracted core). A
+small-signal C-V run of the 3.9/3.9 um sampling MOSCAP gives 48.6 fF at VICM
+against 111.6 fF at 0.8 V at tt (0.44), 37 fF at ss_cold (0.33) but 66.8 fF at
+ff_hot (0.60), because the kit's nfet_01v8 leaves inversion slowly and its
+threshold is lowest there. Moving VICM down to 0.125 VDD and 0.1 VDD gave 0.85
+and 0.93 at ff_hot (ih_loss scratch runs, schematic, against 0.92 for 0.15
+VDD), so the lower common mode buys little and costs the sinks their
+saturation. An accumulation-mode varactor with its well on a bias between VICM
+and the phi1 level would switch at the same voltage at every corner, but it
+changes the drawn core and was not tried. The row stays pending.
+
+Common-mode sinks short of capacity at ff_hot
+---------------------------------------------
+
+With 5 uA sinks the integrating common mode met its target at cycle 33 but
+crept 13 mV to 17 mV above it by cycle 288 at ff_hot (CI run of commit
+dd6f548), where Cs and Cdac bring about 163 fC a side against about 159 fC that
+the sinks remove in the shortest phi1. The sinks now mirror 2.75 times the VBN
+reference (about 7 uA), and the same run at x = 0.5 ends 12 mV high instead of
+17 mV (modulator_dc at ff_hot, extracted core), so part of the creep is not
+capacity. The row vicm_settled holds at cycle 33 with a 40 mV window.

@@ -119,7 +119,7 @@ with its next stage, and inputs come through a real source impedance.
 | ih_loss | the same fixture twice, with the MOSCAP arrays and with MIM capacitors of equal phi1 capacitance, decaying with zero input | loss_moscap, loss_mim, loss_ratio |
 | gm_cm_loop | cutloss_ih_core with its bootstrapped switches and cutloss_ih_sw, both balance loops broken at the core's ports (CMOS to CMIS, CMOD to CMID), with phi1 switches closed and with the outputs shorted in phiR; a second core loads the amplifier outputs | phase_margin_deg (the lowest) |
 | comparator | cutloss_comp at plus and minus 1 mV about VICM, loaded by cutloss_dac | decision_ns (the worse sign) |
-| clkgen | cutloss_clkgen with estimated phase loads | phi1_ns, phi2_ns, phi2_max_ns, phir_ns, nonoverlap_ns |
+| clkgen | cutloss_clkgen with estimated phase loads, and cutloss_dac for each decision | phi1_ns, phi2_ns, phi2_max_ns, phir_ns, nonoverlap_ns, steer_gap_ns |
 
 gm_cm_loop is a small-signal AC analysis, so its phase levels are static and it is
 not clocked. ih_thd and ih_psrr set reltol to 5e-4 in their control sections,
@@ -203,7 +203,9 @@ conducts only during reset.
 
 VICM is 13.5 mV above 0.15 VDD at tt at cycle 33, 5.9 mV below it at ss_cold
 and 0.9 mV below it at ff_hot at worst over the five inputs (modulator_dc,
-CI run of commit dd6f548, extracted core). The path moves the common-mode charge with saturated sinks, so its
+CI run of commit dd6f548, extracted core). At ff_hot it then crept up to 13 mV to
+17 mV above its target by cycle 288 with 5 uA sinks, and to 12 mV at x = 0.5 with
+the present 7 uA sinks (one modulator_dc run at ff_hot, extracted core). The path moves the common-mode charge with saturated sinks, so its
 differential leak is only their output conductance. It added about 0.6 % of loss
 in each enabled cycle in a scratch run of cutloss_cm alone (schematic, first
 cut), and it is counted in the ih_loss figures.
