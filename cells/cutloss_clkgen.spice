@@ -39,10 +39,8 @@ Xphrinv phr_int VSS VSS VDD VDD PHRB sky130_fd_sc_hd__inv_4  $ 80 fF of PHRB loa
 Xckcbuf phr_int VSS VSS VDD VDD CKC sky130_fd_sc_hd__buf_4  $ 40 fF on CKC, own buffer so the comparators see a clean edge
 
 * RESET
-* Released at the end of PH2, not on the falling CLK edge that starts it, so the first transfer
-* after reset never races the turn-off of the Ci precharge. The BS flip-flop clocked by PH1
-* then sees the release more than 20 ns ahead.
-Xsync done VDD RST_N VSS VSS VDD VDD rst_q sky130_fd_sc_hd__dfrtp_1
+* Release on the falling CLK edge, so that the BS flip-flop clocked by PH1 sees no recovery hazard.
+Xsync CLK VDD RST_N VSS VSS VDD VDD rst_q sky130_fd_sc_hd__dfrtn_1
 Xrstinv rst_q VSS VSS VDD VDD RST sky130_fd_sc_hd__inv_2  $ 60 fF of RST load, not timing-critical
 
 .ends cutloss_clkgen

@@ -147,12 +147,14 @@ to 1, which only `set xtrtol` changes.
 Reset released on the edge that starts phi2
 -------------------------------------------
 
-RST followed RST_N on the falling CLK edge, the same edge that starts PH2, so
-the first transfer after reset raced the turn-off of the Ci precharge, and
+RST follows RST_N on the falling CLK edge, the same edge that starts PH2, so
+the first transfer after reset races the turn-off of the Ci precharge, and
 the CI deck and the 20 ps reference differed by 0.1 mV to 0.3 mV in cycle 5.
-The reset flip-flop is now clocked by the end of the phi2 delay line, so RST
-falls after the first PH2 has ended (234.5 ns to 236.1 ns against a 225 ns
-CLK fall at the three corners, clkgen bench, schematic).
+Clocking the reset flip-flop by the end of the phi2 delay line instead put the
+release after the first PH2 in the clkgen bench (234.5 ns to 236.1 ns at the
+three corners), but in ih_loss, with its 1 ns maximum step, the flip-flop with
+its D input tied high toggled from that internal clock and raised RST again
+near 930 ns. The change was dropped, and the race stays listed.
 
 Steered phi2 pulses against the reset phase
 -------------------------------------------
