@@ -52,3 +52,42 @@ REFERENCE_CYCLES := 40
 reference: setup
 	signoff sim tests/reference.toml modulator_cut modulator_ref --corner $(REFERENCE_CORNERS) --at xin=0.25 --at cycles=$(REFERENCE_CYCLES) -j 2 --out build/reference
 	$(PYTHON) -m cutloss.reference build/reference/spec $(REFERENCE_CORNERS)
+
+# CROSSINGS AND OFFSET
+# Kept out of CI. The block benches run at the corners of the locked rows and at the crossings
+# that the ranges of the specification allow, and the modulator starts up at xin = 0.5 last.
+# signoff sim exits with 1 while any row is unmet, so only a higher status stops here, and the
+# tables fail on any value that a run did not give.
+LOCKED_CORNERS := tt,ss_cold,ff_hot
+CROSSINGS := ss_hot_lv,ff_cold_hv,ff_hot_lv,tt_cold,ss_lowrc,ff_highrc
+CROSSINGS_BENCHES := clkgen comparator gm_cm_loop ih_thd ih_loss
+CROSSINGS_ROWS := clkgen_phi1,clkgen_phi2,clkgen_phi2_max,clkgen_phir,clkgen_nonoverlap,comparator_delay,gm_cm_stability,ih_thd,technique_gain
+MODULATOR_ROWS := density_error,vicm_settled,power
+SIM_JOBS := 3
+
+.PHONY: crossings crossings-blocks crossings-modulator crossings-table offset
+
+crossings:
+	$(MAKE) crossings-blocks
+	$(MAKE) crossings-modulator
+	$(MAKE) crossings-table
+
+crossings-blocks: setup
+	signoff sim crossings/cutloss_crossings.toml $(CROSSINGS_BENCHES) --corner $(LOCKED_CORNERS),$(CROSSINGS) -j $(SIM_JOBS) --out build/crossings/blocks; test $$? -le 1
+	$(PYTHON) -m cutloss.tabulate crossings crossings/cutloss_crossings.toml build/crossings/blocks/spec/values.csv --rows $(CROSSINGS_ROWS) --corners $(LOCKED_CORNERS),$(CROSSINGS)
+
+crossings-modulator: setup
+	signoff sim crossings/cutloss_crossings.toml modulator_dc --corner $(LOCKED_CORNERS),$(CROSSINGS) --at xin=0.5 -j $(SIM_JOBS) --out build/crossings/modulator; test $$? -le 1
+	$(PYTHON) -m cutloss.tabulate crossings crossings/cutloss_crossings.toml build/crossings/modulator/spec/values.csv --rows $(MODULATOR_ROWS) --corners $(LOCKED_CORNERS),$(CROSSINGS)
+
+crossings-table: setup
+	$(PYTHON) -m cutloss.tabulate crossings crossings/cutloss_crossings.toml build/crossings/blocks/spec/values.csv build/crossings/modulator/spec/values.csv --rows $(CROSSINGS_ROWS),$(MODULATOR_ROWS) --corners $(LOCKED_CORNERS),$(CROSSINGS) --write build/crossings/table.rst
+
+# Ten whole modulator runs at zero input with mismatch, beside one without. The exit status
+# is non-zero also when the sigma of the offset is over its budget.
+OFFSET_SAMPLES := 10
+OFFSET_BUDGET := 0.01
+
+offset: setup
+	signoff sim crossings/cutloss_offset.toml modulator_dc --corner tt --at xin=0.0 --samples $(OFFSET_SAMPLES) -j $(SIM_JOBS) --out build/offset; test $$? -le 1
+	$(PYTHON) -m cutloss.tabulate offset build/offset/spec/values.csv --row offset_samples --samples $(OFFSET_SAMPLES) --nominal offset_nominal --budget $(OFFSET_BUDGET) --runs build/offset/spec

@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import csv
 import math
 import shutil
 from pathlib import Path
@@ -67,6 +68,18 @@ TIE_INPUT = 0.03e-3
 COMMON_TIE_CYCLE = 22
 COMMON_TIE = 0.5e-3
 COMMON_STEP = 15e-3        # one extra sink cycle
+
+# TABLES OF SIGNOFF VALUES
+TABLE_CORNERS = ["tt", "hot"]
+TABLE_VALUES = {
+    ("delay", "tt"): 0.57, ("delay", "hot"): 12.5,
+    ("margin", "tt"): 78.0, ("margin", "hot"): 55.25,
+    ("power", "tt"): 108.4, ("power", "hot"): 250.0,
+}
+TABLE_POINTS = {"power": " xin=0.5"}
+OFFSET_STEP = 0.0078125    # one bit in 256 cycles, in FS
+OFFSET_STEPS = [0, 1, -1, 2, 0, -1, 1, 0, -2, 0]
+OFFSET_SEEDS = [11 * sample for sample in range(1, 11)]
 
 
 def write_record(path, names, columns):
@@ -334,6 +347,67 @@ def reference_cases(folder):
     garble(folder / "garbled/modulator_cut" / REFERENCE_RUN / "vicm.txt", "garbled")
 
 
+def write_values(path, lines, header=("row", "where", "value", "unit", "netlist")):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with path.open("w", newline="") as handle:
+        writer = csv.writer(handle, lineterminator="\n")
+        if header:
+            writer.writerow(header)
+        writer.writerows(lines)
+
+
+def tabulate_cases(folder):
+    """values.csv files as signoff sim writes them, with the rows that they belong to."""
+    limits = """kind = "models"
+
+[[spec]]
+name = "delay"
+figure = "comparator.decision_ns"
+max = 10
+unit = "ns"
+
+[[spec]]
+name = "margin"
+figure = "gm_cm_loop.phase_margin_deg"
+min = 60
+unit = "deg"
+
+[[spec]]
+name = "power"
+figure = "modulator_dc.power_uw"
+max = 200
+unit = "uW"
+corners = ["tt"]
+reason = "typical only"
+"""
+    (folder / "crossings").mkdir(parents=True, exist_ok=True)
+    (folder / "crossings/limits.toml").write_text(limits)
+    (folder / "crossings/config.toml").write_text('include = "limits.toml"\n')
+
+    good = [[row, f"{corner}{TABLE_POINTS.get(row, '')}", f"{value:g}", "", "schematic"]
+            for (row, corner), value in TABLE_VALUES.items()]
+    ignored = [["margin", "tt sample 1", "70", "deg", "schematic"],
+               ["margin", "tt, sigma of 2 samples", "1.5", "deg", "schematic"]]
+    write_values(folder / "crossings/values.csv", good + ignored)
+    write_values(folder / "missing/values.csv", [line for line in good if line[:2] != ["delay", "hot"]])
+    write_values(folder / "repeated/values.csv", good + [good[0]])
+    write_values(folder / "garbled/values.csv", [line[:2] + ["1.2.3"] + line[3:] if line[:2] == ["delay", "hot"]
+                                                 else line for line in good])
+    write_values(folder / "nan/values.csv", [line[:2] + ["nan"] + line[3:] if line[:2] == ["delay", "hot"]
+                                             else line for line in good])
+    write_values(folder / "no_header/values.csv", good, header=None)
+
+    samples = [["offset_samples", f"tt xin=0.0 sample {sample}", f"{OFFSET_STEP * step:g}", "FS", "extracted"]
+               for sample, step in enumerate(OFFSET_STEPS, start=1)]
+    nominal = [["offset_nominal", "tt xin=0.0", f"{OFFSET_STEP:g}", "FS", "extracted"]]
+    write_values(folder / "offset/values.csv", nominal + samples)
+    for sample, seed in enumerate(OFFSET_SEEDS, start=1):
+        deck = folder / f"offset/modulator_dc/tt_xin_0.0_sample_{sample}/run.sp"
+        deck.parent.mkdir(parents=True, exist_ok=True)
+        deck.write_text(f"* sample {sample}\n.option seed={seed} klu reltol=2e-3\n.end\n")
+    write_values(folder / "offset_short/values.csv", nominal + samples[:-1])
+
+
 # CORRUPTIONS
 
 def drop_column(path, name):
@@ -372,7 +446,7 @@ def broken_set(folder, source, files, column, kinds=("missing_column", "garbled"
 
 
 def main():
-    for folder in ("modulator", "ih_thd", "ih_psrr", "gm_cm_loop", "ih_loss", "reference"):
+    for folder in ("modulator", "ih_thd", "ih_psrr", "gm_cm_loop", "ih_loss", "reference", "tabulate"):
         shutil.rmtree(CASES / folder, ignore_errors=True)
 
     # MODULATOR
@@ -428,6 +502,9 @@ def main():
 
     # REFERENCE COMPARISON
     reference_cases(CASES / "reference")
+
+    # TABLES OF SIGNOFF VALUES
+    tabulate_cases(CASES / "tabulate")
 
 
 if __name__ == "__main__":

@@ -1,0 +1,52 @@
+Crossings
+=========
+
+Each block's shortest bench was run once, outside CI, at the crossings that the
+ranges of the specification allow, beside the three corners of the locked rows.
+The configuration is crossings/cutloss_crossings.toml. It includes
+signoff/cutloss.toml and adds six corners:
+
+=========== ======= ====== ======= ==================
+Corner      Process Supply Temp    Resistors and caps
+=========== ======= ====== ======= ==================
+ss_hot_lv   ss      1.62 V 100 C   high
+ff_cold_hv  ff      1.98 V -20 C   low
+ff_hot_lv   ff      1.62 V 100 C   low
+tt_cold     tt      1.8 V  -20 C   typical
+ss_lowrc    ss      1.62 V -20 C   low
+ff_highrc   ff      1.98 V 100 C   high
+=========== ======= ====== ======= ==================
+
+The block benches were run with ``make crossings-blocks`` on the cells of commit
+a4a8e5d, with the extracted core. Figures that miss their limit are in bold.
+
+==========  ================  ===============  ======  =======  ==========  =========  ==========  ==========  =======  ========  =========
+Bench       Figure            Limit            tt      ss_cold  ff_hot      ss_hot_lv  ff_cold_hv  ff_hot_lv   tt_cold  ss_lowrc  ff_highrc
+==========  ================  ===============  ======  =======  ==========  =========  ==========  ==========  =======  ========  =========
+clkgen      phi1_ns           at least 22 ns   24.41   23.98    24.56       24.11      24.56       24.41       24.39    23.98     24.56
+clkgen      phi2_ns           at least 3 ns    5.148   3.721    3.777       4.33       3.407       5.494       5.053    3.721     3.777
+clkgen      phi2_max_ns       at most 10 ns    5.148   3.721    3.777       4.33       3.407       5.494       5.053    3.721     3.777
+clkgen      phir_ns           at least 13 ns   18.67   19.2     20.35       18.94      20.71       18.32       18.71    19.2      20.35
+clkgen      nonoverlap_ns     at least 0.3 ns  0.5031  0.8505   0.3842      0.7328     0.3816      0.5099      0.5195   0.8505    0.3842
+comparator  decision_ns       at most 10 ns    0.5698  1.288    0.3755      0.8322     0.3858      0.5524      0.6228   1.288     0.3755
+gm_cm_loop  phase_margin_deg  at least 60 deg  77.97   79.49    77.64       74.89      79.28       75.44       79.15    79.49     77.64
+ih_thd      thd_dbc           at most -50 dBc  -57.2   -57.02   -55.87      -55.27     -52.9       -54.87      -58.78   -55.76    -56.71
+ih_loss     loss_ratio        at most 0.7      0.5787  0.3368   **0.9367**  0.6233     **0.8723**  **0.7681**  0.5282   0.4473    **0.783**
+==========  ================  ===============  ======  =======  ==========  =========  ==========  ==========  =======  ========  =========
+
+Every block works at every crossing. Only the loss gain of the MOSCAP
+technique (technique_gain) misses, at ff_hot and at the three fast crossings,
+because the sampling MOSCAP keeps most of its capacitance at VICM with the low
+fast-corner threshold. It is on the pending list already.
+
+The clkgen and comparator figures are the same at ss_cold and ss_lowrc, and at
+ff_hot and ff_highrc, because those blocks hold no kit resistor or capacitor.
+
+Not run yet
+-----------
+
+- The whole modulator at x = 0.5 at the crossings (``make crossings-modulator``)
+  was started after the block runs but had not finished when this note was
+  written, so start-up and density error at the crossings are not shown here.
+- The block runs above predate the 7 uA common-mode sinks and the steering gap
+  row (clkgen_steering).

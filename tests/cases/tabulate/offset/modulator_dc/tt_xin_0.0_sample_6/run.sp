@@ -1,0 +1,3 @@
+* sample 6
+.option seed=66 klu reltol=2e-3
+.end

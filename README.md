@@ -51,12 +51,35 @@ figures in signoff/pending, which CI prints.
 | vicm_settled (project row) | within 40 mV of 0.15 VDD | 13.5 | -5.9 | -0.9 | met |
 | technique_gain (project row) | at most 0.7 | 0.58 | 0.34 | 0.94 | pending |
 | clkgen_* (project rows) | phi1 >= 22 ns, phi2 3 to 10 ns, phiR >= 13 ns, gap >= 0.3 ns | met | met | met | met |
+| clkgen_steering (project row, new) | PH2D, PH2X apart from PH1 and PHR by at least 0.3 ns | 0.51 | 0.94 | 0.36 | met (clkgen bench, schematic, not yet in a CI run) |
 | model_sndr, model_agreement, decimator rows | | | | | not built, pending |
 
 signoff/cutloss_core.toml gave SIGNOFF PASS in the same run (zero DRC errors,
 LVS match, the planted layout fault caught, cutloss_ih_core.area_um2 = 6709.7).
-Power is 58 uW at ss_cold and 183 uW at ff_hot. The offset run, the crossings
-and the model are not built yet (signoff/pending).
+Power is 58 uW at ss_cold and 183 uW at ff_hot. The model is not built yet
+(signoff/pending).
+
+## Offset over mismatch
+
+`make offset` runs modulator_dc at x = 0 at tt over 10 fixed mismatch seeds
+(crossings/cutloss_offset.toml, outside CI), beside one run without mismatch.
+On the cells of commit a4a8e5d with the extracted core it gave:
+
+| sample | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| offset (FS) | 0.047 | 0.094 | 0.133 | no value | 0.094 | -0.008 | -0.039 | -0.047 | 0.133 | -0.109 |
+
+Sample 4 ran past its time-out on a loaded machine and gave no value, so the
+target failed. Over the other nine the mean is 0.033 FS and the sigma 0.087 FS,
+against the budget of 0.01 FS one sigma. The Gm cell alone gives 0.014 FS, so
+most of the spread comes from elsewhere in the loop. This is not traced yet and
+stays on the pending list. The run without mismatch gives 0.
+
+## Crossings
+
+`make crossings` runs the shortest bench of each block at six crossings of
+process, supply, temperature and passives (crossings/cutloss_crossings.toml).
+The table and what it shows are in the Crossings note.
 
 ## Set-up and commands
 
