@@ -220,3 +220,38 @@ the sinks remove in the shortest phi1. The sinks now mirror 2.75 times the VBN
 reference (about 7 uA), and the same run at x = 0.5 ends 12 mV high instead of
 17 mV (modulator_dc at ff_hot, extracted core), so part of the creep is not
 capacity. The row vicm_settled holds at cycle 33 with a 40 mV window.
+
+Integrator common mode drifted from the fine-step run
+-----------------------------------------------------
+
+On the present Gm cell and bootstrapped switch (cells of commit a4a8e5d,
+extracted core), `make reference` fails at tt with the CI deck. CIP - CIN
+agrees with the 20 ps run within 0.01 mV, but the common mode rises against it
+by 0.074 mV a cycle, and a common-mode sink decision 0.49 mV from VICM goes the
+other way in cycle 29. Finer steps over each switch edge (PHR fall, PH1 rise,
+PH1 fall, PH2 rise) each removed part of the drift, while finer steps over the
+PH1 settling or the PH2 transfer removed none. With trtol=0.5 (reltol pinned at
+2e-3) the reference agreed at all three corners over 41 cycles (at most
+0.017 mV on CIP - CIN and 0.26 mV on the common mode), but one run of 288
+cycles then takes 1090 s to 1133 s of CPU, about 2500 Newton iterations a
+cycle. That deck is not in CI yet, because its runs would pass the bench's
+25-minute limit on a loaded machine. The density figures of the CI deck are
+unchanged by it at x = 0.25 (density_error 0, 0 and 0.0078 FS at tt, ss_cold
+and ff_hot).
+
+An iteration costs 1.6 ms to 2.4 ms, three quarters of it in loading the 780
+MOSFETs of the modulator, most of them in the kit standard cells. The 5-minute
+budget allows about 660 iterations a cycle. trtol=7 needs 805 and already
+decides the common mode wrongly in cycle 7; abstol, vntol and itl4 change
+nothing, Gear costs 46 % more and bypass moves CIP - CIN by 0.35 mV within two
+cycles. No simulator setting reaches the budget.
+
+Modulator runs over the bench time-out
+--------------------------------------
+
+The CI run of commit 33d0978 (62.5 minutes of wall time, 405 minutes of CPU)
+ended in SIGNOFF FAIL: 8 of the 15 modulator_dc runs had not finished after the
+bench's 25 minutes, because other simulations were sharing the eight cores for
+the first part of the run. The other rows measured in that run held (ih_thd,
+ih_psrr, gm_cm_stability, comparator, clkgen rows, the planted fault), and
+cutloss_core.toml was not reached. The bench now allows 40 minutes.

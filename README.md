@@ -44,12 +44,12 @@ figures in signoff/pending, which CI prints.
 | power (tt, five inputs) | at most 200 uW | 108.4 | | | met |
 | ih_thd | at most -50 dBc | -57.2 | -57.0 | -55.9 | met |
 | ih_psrr | at least 30 dB | 47.6 | 57.1 | 37.8 | met |
-| ih_psrr_mismatch (10 samples at tt) | at least 30 dB | 12.4 to 43.0 (2 of 10 below) | | | pending |
+| ih_psrr_mismatch (10 samples at tt) | at least 30 dB | 12.4 to 43.0 (2 of 10 below); 11.3 to 46.9 (4 of 10 below) in the CI run of commit 33d0978 | | | pending |
 | gm_cm_stability | at least 60 deg | 78.0 | 79.5 | 77.6 | met |
 | core_cm_stability (cutloss_core.toml) | at least 60 deg | met | met | met | met |
 | comparator_delay | at most 10 ns | 0.57 | 1.29 | 0.38 | met |
 | vicm_settled (project row) | within 40 mV of 0.15 VDD | 13.5 | -5.9 | -0.9 | met |
-| technique_gain (project row) | at most 0.7 | 0.58 | 0.34 | 0.94 | pending |
+| technique_gain (project row) | at most 0.7 | 0.58 | 0.34 | 0.94 (0.84 with the 7 uA sinks, CI run of commit 33d0978) | pending |
 | clkgen_* (project rows) | phi1 >= 22 ns, phi2 3 to 10 ns, phiR >= 13 ns, gap >= 0.3 ns | met | met | met | met |
 | clkgen_steering (project row, new) | PH2D, PH2X apart from PH1 and PHR by at least 0.3 ns | 0.51 | 0.94 | 0.36 | met (clkgen bench, schematic, not yet in a CI run) |
 | model_sndr, model_agreement, decimator rows | | | | | not built, pending |
@@ -100,10 +100,11 @@ non-zero while any of them is unmet (model_agreement is, until the model exists)
 then runs `signoff run` whole on each configuration in signoff/. CI (.ci/run) installs what is missing and runs
 `make test`.
 
-One modulator run of 288 cycles takes about 12 minutes of CPU on one thread at tt
-with the current Gm cell and time-step pacer (30 cycles in 74 s, schematic), which
-is over the 5-minute budget and on the pending list. The bench is allowed 25
-minutes in signoff/cutloss.toml. The whole of CI for commit dd6f548 took 3052 s of wall time on 8 cores
+One modulator run of 288 cycles takes about 14 minutes of CPU on one thread at tt
+with the CI deck (trtol=1, extracted core), and 18 to 19 minutes with trtol=0.5,
+which the fine-step reference asks for on the present cells. Both are over the
+5-minute budget and on the pending list. The bench is allowed 40 minutes of wall time in
+signoff/cutloss.toml. The whole of CI for commit dd6f548 took 3052 s of wall time on 8 cores
 (391 minutes of CPU), most of it the 15 modulator runs.
 
 ## Blocks and ports
@@ -173,15 +174,19 @@ less than 0.2 mV may go the other way, which ends the comparison for BS, or
 excuses one cycle for the common mode, whose loop brings the runs together
 again. Any other difference fails.
 
-The last result was taken on the cells of commit 80bb6e1 (the earlier Gm cell
-and bootstrapped switch), with the deck of this commit, and has not been run
-again on the present cells:
+On the cells of commit a4a8e5d (the present Gm cell and bootstrapped switch,
+extracted core), the CI deck fails at tt: CIP - CIN agrees within 0.01 mV, but
+the common mode drifts 0.074 mV a cycle from the 20 ps run and a sink decision
+0.49 mV from VICM goes the other way in cycle 29 (ss_cold and ff_hot were not
+run with that deck). The same deck with trtol=0.5 agrees at all three corners,
+and is not in CI yet because of its CPU time (Design failures, integrator common
+mode):
 
-| Corner | Cycles compared | CIP - CIN | Common mode | Smallest input | Note |
-|---|---|---|---|---|---|
-| tt | 41 of 41 | 0.058 mV | 0.35 mV | 0.063 mV | |
-| ss_cold | 40 of 41 | 0.144 mV | 0.77 mV | 0.024 mV | BS parts in cycle 41 after a decision on 0.073 mV |
-| ff_hot | 41 of 41 | 0.036 mV | 1.0 mV | 0.155 mV | one common-mode cycle excused after a decision 1.7 mV from VICM |
+| Corner | Cycles compared | CIP - CIN | Common mode | Smallest input |
+|---|---|---|---|---|
+| tt | 41 of 41 | 0.0170 mV | 0.220 mV | 0.0893 mV |
+| ss_cold | 41 of 41 | 0.0069 mV | 0.099 mV | 0.0333 mV |
+| ff_hot | 41 of 41 | 0.0041 mV | 0.262 mV | 0.0157 mV |
 
 ## Gm cell
 
