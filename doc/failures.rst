@@ -199,8 +199,9 @@ main path either. The row stays pending.
 Loss gain at ff_hot
 -------------------
 
-technique_gain is 0.94 at ff_hot against at most 0.7 (CI, extracted core). A
-small-signal C-V run of the 3.9/3.9 um sampling MOSCAP gives 48.6 fF at VICM
+technique_gain is 0.94 at ff_hot against at most 0.7 (CI run of commit dd6f548,
+extracted core), 0.84 with the 7 uA sinks (CI run of commit 33d0978). A
+small-signal C-V run (single device, kit models) of the 3.9/3.9 um sampling MOSCAP gives 48.6 fF at VICM
 against 111.6 fF at 0.8 V at tt (0.44), 37 fF at ss_cold (0.33) but 66.8 fF at
 ff_hot (0.60), because the kit's nfet_01v8 leaves inversion slowly and its
 threshold is lowest there. Moving VICM down to 0.125 VDD and 0.1 VDD gave 0.85

@@ -51,7 +51,7 @@ figures in signoff/pending, which CI prints.
 | vicm_settled (project row) | within 40 mV of 0.15 VDD | 13.5 | -5.9 | -0.9 | met |
 | technique_gain (project row) | at most 0.7 | 0.58 | 0.34 | 0.94 (0.84 with the 7 uA sinks, CI run of commit 33d0978) | pending |
 | clkgen_* (project rows) | phi1 >= 22 ns, phi2 3 to 10 ns, phiR >= 13 ns, gap >= 0.3 ns | met | met | met | met |
-| clkgen_steering (project row, new) | PH2D, PH2X apart from PH1 and PHR by at least 0.3 ns | 0.51 | 0.94 | 0.36 | met (clkgen bench, schematic, not yet in a CI run) |
+| clkgen_steering (project row, new) | PH2D, PH2X apart from PH1 and PHR by at least 0.3 ns | 0.51 | 0.94 | 0.365 | met (CI run of commit 33d0978, schematic clkgen and dac) |
 | model_sndr, model_agreement, decimator rows | | | | | not built, pending |
 
 signoff/cutloss_core.toml gave SIGNOFF PASS in the same run (zero DRC errors,
