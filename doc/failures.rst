@@ -256,3 +256,17 @@ bench's 25 minutes, because other simulations were sharing the eight cores for
 the first part of the run. The other rows measured in that run held (ih_thd,
 ih_psrr, gm_cm_stability, comparator, clkgen rows, the planted fault), and
 cutloss_core.toml was not reached. The bench now allows 40 minutes.
+
+Equal time stamps in a modulator record
+---------------------------------------
+
+The CI run of commit 9bb3fd2 (34 minutes of wall time, 252 minutes of CPU, on an
+idle machine) ended in SIGNOFF FAIL on one run only: at tt, x = -0.25, the
+record reader refused mod.txt because its time column did not increase at line
+81078. Inside a comparator regeneration ngspice had taken steps of a few
+femtoseconds, and wrdata prints time to 11 digits, so four rows carried the
+same printed time. The reader now keeps the last row of each run of equal
+times and still refuses a time that goes back. Read again from the same
+record, that run gives density_error 0.0078 FS, power 107.9 uW and a common
+mode 11.4 mV below target at cycle 33, and every other row of that CI run
+held as listed in the README.

@@ -47,3 +47,18 @@ def test_ngspice_name_spellings():
     assert read_record(CASES / "ih_psrr/tones/psrr.txt").column("i(vprobep)").size > 0
     with pytest.raises(RecordError, match="no column i\\(vdd\\)"):
         read_record(CASES / "ih_loss/decay/loss_mim.txt").column("i(vdd)")
+
+
+def test_equal_printed_times_keep_the_last_row(tmp_path):
+    path = tmp_path / "steps.txt"
+    path.write_text(" time v(a)\n 1.0e-09 0.1\n 2.0e-09 0.2\n 2.0e-09 0.3\n 3.0e-09 0.4\n")
+    record = read_record(path)
+    assert list(record.scale) == [1e-9, 2e-9, 3e-9]
+    assert list(record.column("v(a)")) == [0.1, 0.3, 0.4]
+
+
+def test_scale_going_back(tmp_path):
+    path = tmp_path / "back.txt"
+    path.write_text(" time v(a)\n 1.0e-09 0.1\n 3.0e-09 0.2\n 2.0e-09 0.3\n")
+    with pytest.raises(RecordError, match="goes back at line 4"):
+        read_record(path)

@@ -87,9 +87,13 @@ def read_record(path):
         number = _line_of_row(path, header_line, int(np.argmin(finite)))
         raise RecordError(f"{path}: line {number} holds NaN or infinity")
     step = np.diff(values[:, 0])
-    if (step <= 0).any():
-        number = _line_of_row(path, header_line, int(np.argmax(step <= 0)) + 1)
-        raise RecordError(f"{path}: scale {names[0]} does not increase at line {number}")
+    if (step < 0).any():
+        number = _line_of_row(path, header_line, int(np.argmax(step < 0)) + 1)
+        raise RecordError(f"{path}: scale {names[0]} goes back at line {number}")
+
+    # wrdata prints the scale to 11 digits, so the femtosecond steps that ngspice takes inside a
+    # comparator's regeneration can print as equal times. Of each such run the last row is kept.
+    values = values[np.append(step > 0, True)]
     return Record(path, names, values)
 
 
