@@ -91,3 +91,12 @@ OFFSET_BUDGET := 0.01
 offset: setup
 	signoff sim crossings/cutloss_offset.toml modulator_dc --corner tt --at xin=0.0 --samples $(OFFSET_SAMPLES) -j $(SIM_JOBS) --out build/offset; test $$? -le 1
 	$(PYTHON) -m cutloss.tabulate offset build/offset/spec/values.csv --row offset_samples --samples $(OFFSET_SAMPLES) --nominal offset_nominal --budget $(OFFSET_BUDGET) --runs build/offset/spec
+
+# DECIMATOR
+# The self-checking bench around the model, the reset test and the stock sky130hd flow.
+.PHONY: decimator
+
+decimator: setup
+	signoff sim signoff/cutloss.toml decimator_bench
+	signoff sim signoff/cutloss.toml decimator_reset
+	signoff sim signoff/cutloss.toml decimator_flow

@@ -50,20 +50,7 @@ Xcomp VDD VSS CKC PH1 RST CIP CIN Y YB BS cutloss_comp
 Xsteer VDD VSS PH2 Y YB PH2D PH2X cutloss_dac
 .ends mim_fixture
 
-Vvdd VDD 0 PWL(0 0 40n {vdd})
-Vclk CLKS 0 PULSE(0 {vdd} 1n 0.2n 0.2n 24.8n 50n)
-Rclk CLKS CLK 50
-Vrst RSTS 0 PWL(0 0 200n 0 200.2n {vdd})
-Rrst RSTS RST_N 50
-
-* FULL-SCALE DC INPUT FOR 20 CYCLES, THEN ZERO
-* The integrators charge open loop, then decay by the loss alone. Both share one driver.
-Vinp INPS 0 PWL(0 {0.5125*vdd} 1011n {0.5125*vdd} 1012n {0.45*vdd})
-Vinn INNS 0 PWL(0 {0.3875*vdd} 1011n {0.3875*vdd} 1012n {0.45*vdd})
-Rinp INPS INP 1k
-Rinn INNS INN 1k
-Cinp INP 0 2p
-Cinn INN 0 2p
+.include benches/loss_drive.spice
 
 Xmoscap VDD 0 CLK RST_N INP INN PH1 PH2 CIP CIN CIP CIN VCM ih_fixture
 Xmim VDD 0 CLK RST_N INP INN PH1M PH2M CIPM CINM VCMM mim_fixture

@@ -6,6 +6,7 @@ from pathlib import Path
 os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
 os.environ.setdefault("OMP_NUM_THREADS", "1")
 
+import numpy as np
 import pytest
 
 from cutloss import measure as measure_module
@@ -42,3 +43,14 @@ def swapped_edges(monkeypatch):
     original = measure_module.crossings
     monkeypatch.setattr(measure_module, "crossings",
                         lambda time, values, level, rising: original(time, values, level, not rising))
+
+
+def ideal_loop_bits(values):
+    """Bits of an ideal first-order loop (v += x - s, s = sign v), starting from v = 0 and s = +1."""
+    state, feedback = 0.0, 1.0
+    bits = np.empty(len(values), dtype=np.int8)
+    for index, x in enumerate(values):
+        state += x - feedback
+        feedback = 1.0 if state > 0 else -1.0
+        bits[index] = feedback > 0
+    return bits

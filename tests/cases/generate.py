@@ -445,8 +445,28 @@ def broken_set(folder, source, files, column, kinds=("missing_column", "garbled"
             garble(target / files[-1], kind)
 
 
+def route_log(counts):
+    lines = ["[INFO DRT-0180] Post-processing."]
+    for iteration, count in enumerate(counts):
+        lines += [f"[INFO DRT-0195] Start {iteration}th optimization iteration.",
+                  f"[INFO DRT-0199]   Number of violations = {count}."]
+    return "\n".join(lines + ["[INFO DRT-0198] Complete detail routing."]) + "\n"
+
+
+def logic_cases(folder):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "route.log").write_text(route_log([41, 5, 0]))
+    (folder / "route_open.log").write_text(route_log([41, 5, 2]))
+    (folder / "route_none.log").write_text(route_log([]))
+    figures = ["setup_slack_slow_ns = 33.045", "hold_slack_slow_ns = 0.517", "setup_slack_fast_ns = 37.775",
+               "hold_slack_fast_ns = 0.137", "route_violations = 0"]
+    (folder / "figures.txt").write_text("\n".join(figures) + "\n")
+    (folder / "figures_short.txt").write_text("\n".join(figures[:-1]) + "\n")
+    (folder / "figures_garbled.txt").write_text("\n".join(figures[:-1] + ["route_violations = none"]) + "\n")
+
+
 def main():
-    for folder in ("modulator", "ih_thd", "ih_psrr", "gm_cm_loop", "ih_loss", "reference", "tabulate"):
+    for folder in ("modulator", "ih_thd", "ih_psrr", "gm_cm_loop", "ih_loss", "reference", "tabulate", "logic"):
         shutil.rmtree(CASES / folder, ignore_errors=True)
 
     # MODULATOR
@@ -505,6 +525,9 @@ def main():
 
     # TABLES OF SIGNOFF VALUES
     tabulate_cases(CASES / "tabulate")
+
+    # DECIMATOR FLOW
+    logic_cases(CASES / "logic")
 
 
 if __name__ == "__main__":

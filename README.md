@@ -52,7 +52,8 @@ figures in signoff/pending, which CI prints.
 | technique_gain (project row) | at most 0.7 | 0.58 | 0.34 | 0.94 (0.84 with the 7 uA sinks, CI run of commit 33d0978) | pending |
 | clkgen_* (project rows) | phi1 >= 22 ns, phi2 3 to 10 ns, phiR >= 13 ns, gap >= 0.3 ns | met | met | met | met |
 | clkgen_steering (project row, new) | PH2D, PH2X apart from PH1 and PHR by at least 0.3 ns | 0.51 | 0.94 | 0.365 | met (CI run of commit 33d0978, schematic clkgen and dac) |
-| model_sndr, model_agreement, decimator rows | | | | | not built, pending |
+| decimator_* (tt only, the benches have no_corners) | no failures of at least 256 words, no unknown outputs, slacks at least 0, no route violations | 0 of 1024, 0, setup 33.0 and 37.8 ns, hold 0.52 and 0.14 ns (slow, fast), 0 | | | met (signoff sim of each decimator bench, Decimator note) |
+| model_sndr, model_agreement | | | | | not built, pending |
 
 signoff/cutloss_core.toml gave SIGNOFF PASS in the same run (zero DRC errors,
 LVS match, the planted layout fault caught, cutloss_ih_core.area_um2 = 6709.7).
@@ -74,6 +75,14 @@ target failed. Over the other nine the mean is 0.033 FS and the sigma 0.087 FS,
 against the budget of 0.01 FS one sigma. The Gm cell alone gives 0.014 FS, so
 most of the spread comes from elsewhere in the loop. This is not traced yet and
 stays on the pending list. The run without mismatch gives 0.
+
+## Decimator
+
+cutloss_sinc2 (rtl/cutloss_sinc2.sv) is the sinc2 decimate-by-128 filter, with a
+15-bit word from 0 to 16384 and a one-cycle strobe at 156.25 kS/s. `make decimator`
+runs its self-checking bench around the real-number model, its reset test and the
+stock sky130hd flow (flow/decimator/run.sh, about 2 minutes of CPU on one core). The
+ports, the latency and the figures are in the Decimator note.
 
 ## Crossings
 
@@ -131,7 +140,7 @@ specification where the table says so.
 
 ## Testbenches
 
-Every deck in benches/ is a plain ngspice deck that signoff runs at tt, ss_cold and
+Every .sp deck in benches/ is a plain ngspice deck that signoff runs at tt, ss_cold and
 ff_hot. The block benches are clocked through cutloss_clkgen and load each block
 with its next stage, and inputs come through a real source impedance.
 
@@ -159,8 +168,10 @@ CKC falls at a corner.
 The project adds its own rows to the specification's in signoff/cutloss.toml:
 vicm_settled (VICM at cycle 33 within 40 mV of 0.15 VDD after four reset cycles),
 technique_gain (loss_moscap over loss_mim at most 0.7) and the phase widths of the
-plan (clkgen_*). One planted fault, tests/faults/comparator_inputs_swapped.patch,
-swaps the comparator's input gates and must fail comparator_delay.
+plan (clkgen_*). The planted fault tests/faults/comparator_inputs_swapped.patch
+swaps the comparator's input gates and must fail comparator_delay, and
+tests/faults/decimator_integrator_short.patch makes the decimator's first integrator
+one bit short and must fail decimator_failures.
 
 ## Reference run
 
