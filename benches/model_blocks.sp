@@ -25,6 +25,8 @@ Xfix VDD 0 INP INN CLK RST_N PH1 PH2 CIPX CINX CIP CIN Y mod_fixture
 
 .control
 set num_threads=1
+* At the default reltol the integrated probe currents carry about 1 fC of solver noise.
+option reltol=5e-4
 
 set wr_singlescale
 set wr_vecnames

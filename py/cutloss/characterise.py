@@ -9,7 +9,7 @@ from .records import RecordError, crossings, half_level, integral, read_record, 
 FULL_SCALE_RATIO = 0.125
 
 # Transfers before this one still carry the start-up of the common mode.
-FIRST_TRANSFER = 12
+FIRST_TRANSFER = 16
 MIN_TRANSFERS = 40
 
 # Largest fit residual, in parts of the DAC charge, that still counts as a fit.

@@ -33,14 +33,18 @@ def signoff_paths(env):
     return paths
 
 
-def characterise_corner(env, noise=True):
-    """Model parameters from the block runs at this corner, with the CPU seconds of each run."""
+def run_blocks(env, noise=True):
+    """Simulate the block decks of the model at this corner, and return their CPU seconds."""
     folder, header, netlist = signoff_paths(env)
-    vdd = environment_number(env, "SIGNOFF_VDD")
     decks = ["model_blocks", "model_loss"] + (["model_noise"] if noise else [])
-    cpu = {name: spicedeck.run(ROOT / "benches" / f"{name}.sp", folder, name, header, netlist)
-           for name in decks}
+    return {name: spicedeck.run(ROOT / "benches" / f"{name}.sp", folder, name, header, netlist)
+            for name in decks}
 
+
+def fit_blocks(env, noise=True):
+    """Model parameters from the block records, with the diagnostic figures of the fit."""
+    folder = Path(env["SIGNOFF_DIR"])
+    vdd = environment_number(env, "SIGNOFF_VDD")
     fit = characterise.fit_transfers(read_record(folder / "transfers.txt"), vdd)
     parameters = {name: fit[name] for name in ("q0", "q1", "q2", "q3", "q_dac", "c_i")}
     parameters["c1"] = characterise.retention(folder)
@@ -52,7 +56,7 @@ def characterise_corner(env, noise=True):
         estimate = characterise.charge_noise(folder, environment_number(env, "SIGNOFF_TEMP"))
         parameters["q_noise"] = estimate["q_noise"]
         figures += [(f"noise_{name}", value) for name, value in estimate.items() if name != "q_noise"]
-    return parameters, figures, cpu
+    return parameters, figures
 
 
 def print_figures(figures):
@@ -63,7 +67,8 @@ def print_figures(figures):
 def main():
     env = os.environ
     try:
-        parameters, figures, cpu = characterise_corner(env)
+        cpu = run_blocks(env)
+        parameters, figures = fit_blocks(env)
         folder = Path(env["SIGNOFF_DIR"])
         stimulus = model.Sine(AMPLITUDE, SIGNAL_BIN, CYCLES, skip=SETTLE)
         run = model.simulate(folder / "model", dict(parameters, seed=SEED), stimulus)

@@ -11,7 +11,7 @@ import numpy as np
 
 from cutloss import model, spicedeck
 from cutloss.measure import FIRST_CYCLE, LAST_CYCLE, environment_number, modulator_dc
-from cutloss.model_bench import characterise_corner, print_figures
+from cutloss.model_bench import fit_blocks, print_figures, run_blocks
 from cutloss.records import RecordError, crossings, half_level, read_record, value_at
 
 ROOT = spicedeck.ROOT
@@ -41,44 +41,52 @@ def children_cpu():
     return usage.ru_utime + usage.ru_stime
 
 
+def model_figures(folder, env, xin, vdd, density, transistor_cpu):
+    """Model density from the transistor state at the first counted cycle, and its speed."""
+    parameters, _ = fit_blocks(env, noise=False)
+    v_start, s_start = integrator_state(folder, vdd)
+
+    # The bit at the start steers the first transfer, so it is the first of the 256 counted.
+    counted = LAST_CYCLE - FIRST_CYCLE + 1
+    started = dict(parameters, v_start=v_start, s_start=s_start)
+    bits = model.run_model(folder / "model", started, model.Dc(xin, counted - 1))
+    ones = int(s_start > 0) + int(np.count_nonzero(bits))
+    model_density = 2.0 * ones / counted - 1.0
+
+    before = children_cpu()
+    model.simulate(folder / "speed", parameters, model.Dc(xin, SPEED_CYCLES))
+    model_cpu = (children_cpu() - before) / SPEED_CYCLES
+
+    figures = [("model_density", model_density), ("model_agreement", abs(model_density - density)),
+               ("model_v_start_mv", v_start * 1e3)]
+    figures += [(f"model_{name}", value) for name, value in parameters.items()]
+    figures.append(("model_speedup", transistor_cpu / model_cpu))
+    return figures
+
+
 def main():
     env = os.environ
     try:
         folder = Path(env.get("SIGNOFF_DIR", "."))
         vdd = environment_number(env, "SIGNOFF_VDD")
         xin = environment_number(env, "SIGNOFF_XIN")
-        parameters, _, cpu = characterise_corner(env, noise=False)
-
-        # TRANSISTORS
+        cpu = run_blocks(env, noise=False)
         cpu["modulator"] = spicedeck.run(ROOT / "benches" / "modulator_dc.sp", folder, "modulator_dc",
                                          env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"],
                                          {"xin": env["SIGNOFF_XIN"].strip()}, seconds=3600)
         figures = modulator_dc(folder, env)
-        density = dict(figures)["density"]
-
-        # MODEL FROM THE STATE AT THE FIRST COUNTED CYCLE
-        # The bit at the start steers the first transfer, so it is the first of the 256 counted.
-        v_start, s_start = integrator_state(folder, vdd)
-        counted = LAST_CYCLE - FIRST_CYCLE + 1
-        started = dict(parameters, v_start=v_start, s_start=s_start)
-        bits = model.run_model(folder / "model", started, model.Dc(xin, counted - 1))
-        ones = int(s_start > 0) + int(np.count_nonzero(bits))
-        model_density = 2.0 * ones / counted - 1.0
-
-        # SPEED
-        before = children_cpu()
-        model.simulate(folder / "speed", parameters, model.Dc(xin, SPEED_CYCLES))
-        model_cpu = (children_cpu() - before) / SPEED_CYCLES
-        transistor_cpu = cpu["modulator"] / (LAST_CYCLE + 1)
     except (RecordError, KeyError) as error:
         print(f"cutloss.modulator_bench: error: {error}", file=sys.stderr)
         return 1
-
-    figures += [("model_density", model_density), ("model_agreement", abs(model_density - density)),
-                ("model_v_start_mv", v_start * 1e3)]
-    figures += [(f"model_{name}", value) for name, value in parameters.items()]
     figures += [(f"cpu_{name}_s", seconds) for name, seconds in cpu.items()]
-    figures.append(("model_speedup", transistor_cpu / model_cpu))
+
+    # A model that cannot be fitted leaves model_agreement unprinted, so that row fails while the
+    # transistor rows keep their figures.
+    try:
+        figures += model_figures(folder, env, xin, vdd, dict(figures)["density"],
+                                 cpu["modulator"] / (LAST_CYCLE + 1))
+    except RecordError as error:
+        print(f"cutloss.modulator_bench: model: error: {error}", file=sys.stderr)
     print_figures(figures)
     return 0
 
