@@ -100,3 +100,11 @@ decimator: setup
 	signoff sim signoff/cutloss.toml decimator_bench
 	signoff sim signoff/cutloss.toml decimator_reset
 	signoff sim signoff/cutloss.toml decimator_flow
+
+# DATASHEET PLOTS
+# Drawn from the records of the last `signoff run signoff/cutloss.toml`, so run that first.
+.PHONY: plots
+
+plots: setup
+	$(VENV)/bin/pip install --quiet --no-cache-dir -r requirements-plots.txt
+	$(PYTHON) -m cutloss.plots build/signoff/cutloss/spec doc

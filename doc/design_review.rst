@@ -64,7 +64,7 @@ First review of the plan
      - Integrator state at the window ends moves D by up to one count in each run
      - serious
      - the model starts from the transistor run's integrator state at cycle 33
-     - not built yet (pending: model)
+     - model_agreement in modulator_dc
    * - The charge probe counted the bootstrap network
      - About 4.6 fF times the input voltage was drawn by the bootstrap capacitor
      - serious
@@ -84,7 +84,7 @@ First review of the plan
      - Input-referred noise is shaped differently from comparator noise
      - minor
      - input-referred charge noise enters with q_in and only comparator noise at the quantizer
-     - not built yet (pending: model)
+     - model bench (q_noise from model_noise with q_in; the comparator noise is left at zero, as the Real-number model note says)
    * - Crossings left out ff at 100 C and 1.62 V and passives crossed against transistors
      - The crossing list missed two cases the ranges allow
      - minor
@@ -158,8 +158,8 @@ checked on the circuit as built.
    * - Charge-transfer THD measured before the transfer
      - The old probe sat between the phi1 switch and its MOSCAP, so a transfer that leaves signal-dependent charge behind went unseen
      - serious
-     - The probes of ih_thd and ih_psrr now sit between the phi2 switches and Ci, in a fixture with the real cutloss_ih_sw and the phase generator's own phi2 at each corner. The model's q_in will be fitted to the same charge
-     - ih_thd, ih_psrr, model (pending)
+     - The probes of ih_thd and ih_psrr now sit between the phi2 switches and Ci, in a fixture with the real cutloss_ih_sw and the phase generator's own phi2 at each corner. The model's q_in is fitted to the same charge, from probes at the same place in model_blocks
+     - ih_thd, ih_psrr, model
    * - Common-mode loop never checked with the phi1 switches open
      - With only parasitic load the crossover rises several times
      - serious

@@ -270,3 +270,62 @@ times and still refuses a time that goes back. Read again from the same
 record, that run gives density_error 0.0078 FS, power 107.9 uW and a common
 mode 11.4 mV below target at cycle 33, and every other row of that CI run
 held as listed in the README.
+
+Model fit read the decision after it changed
+--------------------------------------------
+
+The first fit of the closed-loop run (model_blocks at tt) gave negative q1 and
+q_dac, because the steering bit was read in the middle of the window from PH2
+rise to the next PH1 rise. The comparator decides again in phiR, inside that
+window, so about half the transfers were paired with the next decision. The
+bit is now read in the middle of the PH2 pulse, which the steering uses.
+
+Model fit residual at ss_cold
+-----------------------------
+
+With the project's reltol of 2e-3 the closed-loop run gave a charge fit
+residual of 0.90 fC rms against a DAC charge of 14.6 fC at ss_cold (signoff sim
+of model at ss_cold), over the 3 % that the fit accepts, while tt passed with
+0.11 fC. Part of it was the common-mode start-up, still visible in the first
+transfers at ss_cold, and part the solver noise of about 1 fC that the charge
+benches already met. model_blocks now runs at reltol 5e-4 and skips the first
+16 transfers, and the residual is 0.34 fC at ss_cold and 0.05 fC at tt. The
+block run costs about 2.5 times the CPU.
+
+Gm charge lags its input
+------------------------
+
+Fitted against the input averaged over each phi1, the charges of the
+closed-loop run left a residual of 1.06 fC rms that followed the cosine of the
+test sine (tt). The Gm charge lags its input by about a quarter of a cycle. A
+term in the slope of the input took the residual to 0.16 fC and moved q1 by
+3 %, so the fit carries that term and the model, whose inputs are DC or a 20 kHz
+sine, leaves it out.
+
+Logic and model benches
+-----------------------
+
+- The decimator flow read its clock period from the SDC as picoseconds, so a
+  50 ns clock would have become a 50 ps synthesis target. config.mk sets
+  ABC_CLOCK_PERIOD_IN_PS = 50000.
+- OpenSTA reports a slack of about 1e30 when no path is constrained, which
+  would have passed. The slack script stops with an error then.
+- The route violation reader was first handed two files by the flow script and
+  stopped with its usage message. It takes the detailed-route log alone.
+- A vvp failure was reported by its last output line, which is only the time
+  stamp of the stop. The model runner now reports the first line that names an
+  error.
+- A known-answer test of the SNDR measurement put tones at bins 3 and 5, which
+  share bin 4 under the Hann window, and was 0.3 dB off. The second tone is at
+  bin 7.
+
+Planted model fault that gave no figure
+---------------------------------------
+
+The first planted fault for the model gated the RST precharge of Ci with PHR.
+The precharge current then ran through the charge probes of model_blocks, the
+fit found no input charge, and the model bench stopped with an error at every
+corner. The fault check of the CI run of commit bf235ab failed it, because a
+row that gives no value is not a row that went from pass to fail. The fault is
+now REFP taken from the wrong divider tap, which moves q_dac and leaves a fit
+and an SNDR to judge.

@@ -40,6 +40,11 @@ v_os           0, the circuit has no offset without mismatch
 v_noise        0, the comparator noise is shaped by the loop and left out
 =============  ============================================================
 
+The common-mode path enters where it moves a differential figure. Its sinks take
+a little of the differential voltage in each enabled cycle, which the decay run
+counts in c1, and their mismatch would show as offset, which the model leaves at
+zero without mismatch.
+
 The charge fit carries two more terms that the model leaves out. One follows
 the slope of x, because the Gm charge lags its input by about a quarter of a
 cycle, which a DC input or a 20 kHz sine never shows. The other follows

@@ -31,34 +31,40 @@ doc/failures.rst.
 
 ## Results
 
-The core cutloss_ih_core is drawn and every row of signoff/cutloss.toml simulates
-its C-only extraction. The figures below come from `.ci/run` in a clean clone
-with an empty HOME for commit dd6f548 (extracted core, the other blocks
-schematic), unless a row says otherwise. Rows not met are listed with their best
-figures in signoff/pending, which CI prints.
+The core cutloss_ih_core is drawn and every transistor row of
+signoff/cutloss.toml simulates its C-only extraction, with the other blocks as
+schematics. The figures below come from `.ci/run` in a clean clone with an empty
+HOME for commit bf235ab. Its spec check was open with only the two pending rows
+failing (2537 s), but the run ended in SIGNOFF FAIL, because its first planted
+model fault stopped the model fit instead of moving its figure (Design failures).
+That fault has been replaced, and the figures of the rows are unchanged by it.
+The model rows come from the real-number model fitted at each corner, and the
+decimator rows from logic simulation and the flow. Rows not met are listed with
+their best figures in signoff/pending, which CI prints. The datasheet
+(doc/datasheet.rst) gives the same figures with the noise estimate and the curves.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
 | function_tt: density error at five inputs | at most 0.02 FS | 0.0156 | | | met |
 | density_error | at most 0.02 FS | 0.0156 | 0.0156 | 0.0156 | met |
-| power (tt, five inputs) | at most 200 uW | 108.4 | | | met |
-| ih_thd | at most -50 dBc | -57.2 | -57.0 | -55.9 | met |
-| ih_psrr | at least 30 dB | 47.6 | 57.1 | 37.8 | met |
-| ih_psrr_mismatch (10 samples at tt) | at least 30 dB | 12.4 to 43.0 (2 of 10 below); 11.3 to 46.9 (4 of 10 below) in the CI run of commit 33d0978 | | | pending |
+| power (tt, five inputs) | at most 200 uW | 108.1 | | | met |
+| ih_thd | at most -50 dBc | -57.0 | -57.3 | -56.3 | met |
+| ih_psrr | at least 30 dB | 53.4 | 38.6 | 41.1 | met |
+| ih_psrr_mismatch (10 samples at tt) | at least 30 dB | 11.3 to 46.9 (4 of 10 below) | | | pending |
 | gm_cm_stability | at least 60 deg | 78.0 | 79.5 | 77.6 | met |
 | core_cm_stability (cutloss_core.toml) | at least 60 deg | met | met | met | met |
 | comparator_delay | at most 10 ns | 0.57 | 1.29 | 0.38 | met |
-| vicm_settled (project row) | within 40 mV of 0.15 VDD | 13.5 | -5.9 | -0.9 | met |
-| technique_gain (project row) | at most 0.7 | 0.58 | 0.34 | 0.94 (0.84 with the 7 uA sinks, CI run of commit 33d0978) | pending |
+| model_sndr (-6 dBFS, model) | at least 46 dB (stretch 52) | 52.5 | 51.0 | 48.4 | met (stretch met at tt only) |
+| model_agreement (five inputs) | at most 0.016 FS | 0 | 0.0078 | 0.0156 | met |
+| decimator_* (tt only, the benches have no_corners) | no failures of at least 256 words, no unknown outputs, slacks at least 0, no route violations | 0 of 1024, 0, setup 33.0 and 37.8 ns, hold 0.52 and 0.14 ns (slow, fast), 0 | | | met |
+| vicm_settled (project row) | within 40 mV of 0.15 VDD | -11.5 | 2.1 | 1.0 | met |
+| technique_gain (project row) | at most 0.7 | 0.55 | 0.34 | 0.84 | pending |
 | clkgen_* (project rows) | phi1 >= 22 ns, phi2 3 to 10 ns, phiR >= 13 ns, gap >= 0.3 ns | met | met | met | met |
-| clkgen_steering (project row, new) | PH2D, PH2X apart from PH1 and PHR by at least 0.3 ns | 0.51 | 0.94 | 0.365 | met (CI run of commit 33d0978, schematic clkgen and dac) |
-| decimator_* (tt only, the benches have no_corners) | no failures of at least 256 words, no unknown outputs, slacks at least 0, no route violations | 0 of 1024, 0, setup 33.0 and 37.8 ns, hold 0.52 and 0.14 ns (slow, fast), 0 | | | met (signoff sim of each decimator bench, Decimator note) |
-| model_sndr, model_agreement | | | | | not built, pending |
+| clkgen_steering (project row) | PH2D, PH2X apart from PH1 and PHR by at least 0.3 ns | 0.51 | 0.94 | 0.365 | met |
 
-signoff/cutloss_core.toml gave SIGNOFF PASS in the same run (zero DRC errors,
-LVS match, the planted layout fault caught, cutloss_ih_core.area_um2 = 6709.7).
-Power is 58 uW at ss_cold and 183 uW at ff_hot. The model is not built yet
-(signoff/pending).
+Power is 58.1 uW at ss_cold and 182.7 uW at ff_hot. The model runs 1.7 x 10^5 to 3.4 x 10^5 times faster per
+cycle than the transistor modulator (model_speedup, printed by each modulator_dc
+run).
 
 ## Offset over mismatch
 
@@ -75,6 +81,14 @@ target failed. Over the other nine the mean is 0.033 FS and the sigma 0.087 FS,
 against the budget of 0.01 FS one sigma. The Gm cell alone gives 0.014 FS, so
 most of the spread comes from elsewhere in the loop. This is not traced yet and
 stays on the pending list. The run without mismatch gives 0.
+
+## Model
+
+rtl/cutloss_mod_model.sv is the real-number model, one update a cycle, with its
+charge polynomial, DAC charge, integrating capacitance and retention fitted at each
+corner from block runs of the same cells, and a charge noise estimated from .noise.
+The equations, the fit and the benches are in the Real-number model note
+(doc/model.rst).
 
 ## Decimator
 
@@ -103,8 +117,8 @@ On a fresh machine, these two commands do all the set-up and run the main job
     make dc
     make test
 
-`make dc` prints each row of modulator_dc at tt, and its exit status stays
-non-zero while any of them is unmet (model_agreement is, until the model exists).
+`make dc` prints each row of modulator_dc at tt, model_agreement included, and its
+exit status stays non-zero while any of them is unmet.
 `make test` runs the measurement tests with pytest, draws the core (`make layout`),
 then runs `signoff run` whole on each configuration in signoff/. CI (.ci/run) installs what is missing and runs
 `make test`.
@@ -140,13 +154,17 @@ specification where the table says so.
 
 ## Testbenches
 
-Every .sp deck in benches/ is a plain ngspice deck that signoff runs at tt, ss_cold and
-ff_hot. The block benches are clocked through cutloss_clkgen and load each block
+Every .sp deck in benches/ is a plain ngspice deck. signoff runs the block benches
+itself at tt, ss_cold and ff_hot, and the two command benches compose the model_*
+decks and benches/modulator_dc.sp with the header and netlist that signoff writes
+for each corner (py/cutloss/spicedeck.py), so they simulate the same cells. The block benches are clocked through cutloss_clkgen and load each block
 with its next stage, and inputs come through a real source impedance.
 
 | Bench | What it runs | Prints |
 |---|---|---|
-| modulator_dc | cutloss_mod from a supply ramp with every node at zero, RST_N low for exactly four cycles, 288 cycles at one DC input (`at` xin) | density_error, offset, full_scale_error, power_uw, vicm_33, vicm_288, vicm_error_33_mv |
+| modulator_dc (command py/cutloss/modulator_bench.py) | the model's block runs (model_blocks, model_loss), then cutloss_mod from a supply ramp with every node at zero, RST_N low for exactly four cycles, 288 cycles at one DC input (`at` xin), then the model from the transistor state at cycle 33 | density_error, offset, full_scale_error, power_uw, vicm_33, vicm_288, vicm_error_33_mv, model_density, model_agreement, model_speedup |
+| model (command py/cutloss/model_bench.py) | model_blocks, model_loss and model_noise at the corner, the fit, and the model in Icarus on a -6 dBFS sine at 20.45 kHz over 65536 cycles | sndr_db and the fitted parameters |
+| decimator_bench, decimator_reset, decimator_flow (commands, no corners) | the sinc2 decimator around the model in Icarus, its reset test on the RTL and the synthesized netlist, and the stock sky130hd flow | failures, checked, unknown_outputs, setup and hold slacks, route_violations |
 | ih_thd | integrate-and-hold fixture (phases, reference, cutloss_ih, comparator and steering as loads) with a coherent full-scale sine for 6 us, charge probes between the phi2 switches and Ci, the last 64 transfers | thd_dbc, q_fs_fc |
 | ih_psrr | the same fixture with 10 mV of 1 MHz ripple on VDD and a 10 mV calibration tone at 1.75 MHz, 10 mismatch samples at tt | psrr_db |
 | ih_loss | the same fixture twice, with the MOSCAP arrays and with MIM capacitors of equal phi1 capacitance, decaying with zero input | loss_moscap, loss_mim, loss_ratio |
@@ -168,10 +186,14 @@ CKC falls at a corner.
 The project adds its own rows to the specification's in signoff/cutloss.toml:
 vicm_settled (VICM at cycle 33 within 40 mV of 0.15 VDD after four reset cycles),
 technique_gain (loss_moscap over loss_mim at most 0.7) and the phase widths of the
-plan (clkgen_*). The planted fault tests/faults/comparator_inputs_swapped.patch
-swaps the comparator's input gates and must fail comparator_delay, and
-tests/faults/decimator_integrator_short.patch makes the decimator's first integrator
-one bit short and must fail decimator_failures.
+plan (clkgen_*). Three planted faults in tests/faults are applied to a copy by
+signoff. comparator_inputs_swapped.patch swaps the comparator's input gates and must
+fail comparator_delay. refp_wrong_tap.patch takes REFP from the divider tap one
+unit below VCM, so that the DAC charge falls to about 0.4 of the full-scale input
+charge, and must fail model_sndr (25.3 dB at tt, signoff sim of model on the
+patched copy).
+decimator_integrator_short.patch makes the decimator's first integrator one bit
+short and must fail decimator_failures.
 
 ## Reference run
 
@@ -272,10 +294,11 @@ figure.
 | ih_psrr | psrr.txt | psrr_db, gain_fc_per_mv, ripple_fc |
 | gm_cm_loop | loop_*.txt | pm_COND_deg and ugf_COND_mhz for each condition, phase_margin_deg (the lowest) |
 | ih_loss | loss_moscap.txt, loss_mim.txt | loss_moscap, loss_mim, loss_ratio |
+| model, modulator_dc | transfers.txt, loss_moscap.txt, noise.txt, the model's bits.txt | the fitted parameters (characterise.py), sndr_db, gain and phase_deg (sndr.py), model_density and model_agreement |
 
 Bits are taken at the falling CLK edge of each cycle and counted over cycles 33 to
 288. Charges are integrated from each PH2 rise to the next PH1 rise. A missing file
-or column, a non-numeric, short or NaN row, a scale that does not increase, too few
+or column, a non-numeric, short or NaN row, a scale that goes back, too few
 cycles or transfers, a THD fundamental that is not the largest bin, or a loop sweep
 that starts below unity gain, never crosses it or starts far from 0 degrees stops
 the package with exit status 1 and one error line, and no figure is printed.
@@ -283,4 +306,11 @@ the package with exit status 1 and one error line, and no figure is printed.
 The tests (`python3 -m pytest tests`) check each measurement on records with a
 known answer, written by tests/cases/generate.py, including swapped edges and
 signs, the lowest margin in both file orders, and missing or garbled input.
-tests/faults holds the planted faults that `signoff run` applies to a copy.
+The model fit is tested on a synthetic closed-loop record whose charges, DAC
+charge, capacitance and take-back are known, on swapped probes, a loop that runs
+away and a short record, and the SNDR measurement on an ideal first-order loop
+(57.3 dB at -6 dBFS, accepted from 50 dB to 64 dB because a first-order loop is
+tonal), on tones of known level, on a halved amplitude, an inverted output and on
+missing, garbled or mislabelled records. The Icarus model with ideal parameters
+gives the same bits as the numpy ideal loop over 65536 cycles. tests/faults holds
+the planted faults that `signoff run` applies to a copy.
