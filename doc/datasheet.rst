@@ -90,8 +90,8 @@ Performance
 -----------
 
 Every figure below comes from one `.ci/run` in a clean clone with an empty HOME
-for commit bf235ab (signoff run of signoff/cutloss.toml, whose spec check was
-open with only the pending rows failing). The
+for commit 83c8c41 (signoff run of signoff/cutloss.toml, SIGNOFF OPEN with only
+the pending rows failing, and signoff/cutloss_core.toml, SIGNOFF PASS). The
 transistor rows simulate the extracted cutloss_ih_core (C-only) with the other
 blocks as schematics, the model rows come from the real-number model fitted to
 those runs, and the decimator rows from logic simulation and the flow. Where a
@@ -188,7 +188,7 @@ full-scale sine at 3 fs/64 (ih_thd).
 The drawn core.
 
 The first three plots were made by `make plots` (py/cutloss/plots.py) from the
-records of the CI run named above, and the layout plot by
+records of the CI run of commit bf235ab, whose figures are the same, and the layout plot by
 `$PYTHON_EXE layout/core_png.py build/layout/cutloss_ih_core.gds doc/core_layout.png 900`.
 
 Open items

@@ -34,11 +34,12 @@ doc/failures.rst.
 The core cutloss_ih_core is drawn and every transistor row of
 signoff/cutloss.toml simulates its C-only extraction, with the other blocks as
 schematics. The figures below come from `.ci/run` in a clean clone with an empty
-HOME for commit bf235ab. Its spec check was open with only the two pending rows
-failing (2537 s), but the run ended in SIGNOFF FAIL, because its first planted
-model fault stopped the model fit instead of moving its figure (Design failures).
-That fault has been replaced, and the figures of the rows are unchanged by it.
-The model rows come from the real-number model fitted at each corner, and the
+HOME for commit 83c8c41 (48.4 minutes of wall time and 331 minutes of CPU on 8
+cores): SIGNOFF OPEN for cutloss, with only the two pending rows failing and the
+three planted faults caught, and SIGNOFF PASS for cutloss_core (zero DRC errors,
+LVS match, core_cm_stability 78.0, 79.5 and 77.6 deg, the planted layout fault
+caught, cutloss_ih_core.area_um2 = 6709.7). The CI run of commit bf235ab gave the
+same row figures. The model rows come from the real-number model fitted at each corner, and the
 decimator rows from logic simulation and the flow. Rows not met are listed with
 their best figures in signoff/pending, which CI prints. The datasheet
 (doc/datasheet.rst) gives the same figures with the noise estimate and the curves.
@@ -80,7 +81,13 @@ Sample 4 ran past its time-out on a loaded machine and gave no value, so the
 target failed. Over the other nine the mean is 0.033 FS and the sigma 0.087 FS,
 against the budget of 0.01 FS one sigma. The Gm cell alone gives 0.014 FS, so
 most of the spread comes from elsewhere in the loop. This is not traced yet and
-stays on the pending list. The run without mismatch gives 0.
+stays on the pending list. The run without mismatch gives 0. The model shows
+one path: with the tt parameters of the CI run of commit bf235ab, a comparator
+offset of 2 mV moves the density by 0.0096 FS and 5 mV by 0.030 FS (Icarus,
+65536 cycles at x = 0), because the loop holds the offset on the leaky
+integrator. The budget of 0.01 FS would then leave the comparator about 1.6 mV
+one sigma, before any other source. The comparator's offset over mismatch has
+not been simulated.
 
 ## Model
 
@@ -126,9 +133,11 @@ then runs `signoff run` whole on each configuration in signoff/. CI (.ci/run) in
 One modulator run of 288 cycles takes about 14 minutes of CPU on one thread at tt
 with the CI deck (trtol=1, extracted core), and 18 to 19 minutes with trtol=0.5,
 which the fine-step reference asks for on the present cells. Both are over the
-5-minute budget and on the pending list. The bench is allowed 40 minutes of wall time in
-signoff/cutloss.toml. The whole of CI for commit dd6f548 took 3052 s of wall time on 8 cores
-(391 minutes of CPU), most of it the 15 modulator runs.
+5-minute budget and on the pending list. The bench is allowed 40 minutes of wall
+time in signoff/cutloss.toml, and modulator_dc adds 3 to 4 minutes of block runs
+for the model. The whole of CI for commit 83c8c41 took 48.4 minutes of wall time on
+8 cores (331 minutes of CPU), against the aim of 30 minutes; most of it is the 15
+modulator runs.
 
 ## Blocks and ports
 
