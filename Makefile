@@ -17,7 +17,7 @@ $(VENV)/.done: requirements.txt
 
 # DC transfer at typical, one run per input. The exit status stays non-zero while any
 # row of the bench is unmet, model_agreement included.
-dc: setup
+dc: setup layout
 	signoff sim signoff/cutloss.toml modulator_dc --corner tt --at xin=$(XIN)
 
 test: pytest signoff
@@ -49,7 +49,7 @@ REFERENCE_CYCLES := 40
 
 .PHONY: reference
 
-reference: setup
+reference: setup layout
 	signoff sim tests/reference.toml modulator_cut modulator_ref --corner $(REFERENCE_CORNERS) --at xin=0.25 --at cycles=$(REFERENCE_CYCLES) -j 2 --out build/reference
 	$(PYTHON) -m cutloss.reference build/reference/spec $(REFERENCE_CORNERS)
 
@@ -72,11 +72,11 @@ crossings:
 	$(MAKE) crossings-modulator
 	$(MAKE) crossings-table
 
-crossings-blocks: setup
+crossings-blocks: setup layout
 	signoff sim crossings/cutloss_crossings.toml $(CROSSINGS_BENCHES) --corner $(LOCKED_CORNERS),$(CROSSINGS) -j $(SIM_JOBS) --out build/crossings/blocks; test $$? -le 1
 	$(PYTHON) -m cutloss.tabulate crossings crossings/cutloss_crossings.toml build/crossings/blocks/spec/values.csv --rows $(CROSSINGS_ROWS) --corners $(LOCKED_CORNERS),$(CROSSINGS)
 
-crossings-modulator: setup
+crossings-modulator: setup layout
 	signoff sim crossings/cutloss_crossings.toml modulator_dc --corner $(LOCKED_CORNERS),$(CROSSINGS) --at xin=0.5 -j $(SIM_JOBS) --out build/crossings/modulator; test $$? -le 1
 	$(PYTHON) -m cutloss.tabulate crossings crossings/cutloss_crossings.toml build/crossings/modulator/spec/values.csv --rows $(MODULATOR_ROWS) --corners $(LOCKED_CORNERS),$(CROSSINGS)
 
@@ -88,7 +88,7 @@ crossings-table: setup
 OFFSET_SAMPLES := 10
 OFFSET_BUDGET := 0.01
 
-offset: setup
+offset: setup layout
 	signoff sim crossings/cutloss_offset.toml modulator_dc --corner tt --at xin=0.0 --samples $(OFFSET_SAMPLES) -j $(SIM_JOBS) --out build/offset; test $$? -le 1
 	$(PYTHON) -m cutloss.tabulate offset build/offset/spec/values.csv --row offset_samples --samples $(OFFSET_SAMPLES) --nominal offset_nominal --budget $(OFFSET_BUDGET) --runs build/offset/spec
 

@@ -329,3 +329,11 @@ corner. The fault check of the CI run of commit bf235ab failed it, because a
 row that gives no value is not a row that went from pass to fail. The fault is
 now REFP taken from the wrong divider tap, which moves q_dac and leaves a fit
 and an SNDR to judge.
+
+Simulation targets without the drawn core
+-----------------------------------------
+
+`make offset` on a fresh tree stopped at once, because the drawn core is
+simulated from build/layout/cutloss_ih_core.gds and only `make test` drew it.
+make dc, reference, crossings-blocks, crossings-modulator and offset now draw the
+core first.
