@@ -156,10 +156,13 @@ def crossings(values, rows, names, corners):
 
 # OFFSET
 def seeds(folder, bench, count):
-    """Seed of each sample, read from the deck that signoff ran."""
+    """Seed of each sample, read from the deck that signoff ran, or for a command bench the header it wrote."""
     found = {}
-    for deck in sorted(Path(folder).glob(f"{bench}/*_sample_*/run.sp")):
-        sample = int(deck.parent.name.rsplit("_", 1)[1])
+    for run in sorted(Path(folder).glob(f"{bench}/*_sample_*")):
+        deck = run / "run.sp" if (run / "run.sp").is_file() else run / "header.spice"
+        if not deck.is_file():
+            continue
+        sample = int(run.name.rsplit("_", 1)[1])
         match = SEED.search(deck.read_text())
         if not match:
             raise RecordError(f"{deck}: no seed option")

@@ -71,23 +71,28 @@ run).
 
 `make offset` runs modulator_dc at x = 0 at tt over 10 fixed mismatch seeds
 (crossings/cutloss_offset.toml, outside CI), beside one run without mismatch.
-On the cells of commit a4a8e5d with the extracted core it gave:
+Since modulator_dc became a command bench, each sample also fits the model to
+block runs of the same mismatched cells and prints its density. On commit
+82815c8 (extracted core) it gave:
 
 | sample | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 |
 |---|---|---|---|---|---|---|---|---|---|---|
-| offset (FS) | 0.047 | 0.094 | 0.133 | no value | 0.094 | -0.008 | -0.039 | -0.047 | 0.133 | -0.109 |
+| offset, transistors (FS) | 0.047 | 0.094 | 0.133 | -0.031 | 0.102 | -0.008 | -0.039 | -0.047 | 0.141 | -0.125 |
+| model density (FS) | -0.008 | -0.016 | -0.023 | -0.016 | -0.023 | 0.008 | -0.031 | 0.008 | -0.023 | 0.016 |
+| fitted q0 (fC) | 0.13 | 0.08 | 0.03 | -0.53 | 0.11 | 0.31 | -0.85 | -0.11 | -0.02 | -0.11 |
 
-Sample 4 ran past its time-out on a loaded machine and gave no value, so the
-target failed. Over the other nine the mean is 0.033 FS and the sigma 0.087 FS,
-against the budget of 0.01 FS one sigma. The Gm cell alone gives 0.014 FS, so
-most of the spread comes from elsewhere in the loop. This is not traced yet and
-stays on the pending list. The run without mismatch gives 0. The model shows
-one path: with the tt parameters of the CI run of commit bf235ab, a comparator
-offset of 2 mV moves the density by 0.0096 FS and 5 mV by 0.030 FS (Icarus,
-65536 cycles at x = 0), because the loop holds the offset on the leaky
-integrator. The budget of 0.01 FS would then leave the comparator about 1.6 mV
-one sigma, before any other source. The comparator's offset over mismatch has
-not been simulated.
+The mean is 0.027 FS and the sigma 0.089 FS against the budget of 0.01 FS one
+sigma, so the target fails and the row stays on the pending list. The run
+without mismatch gives 0. The model, fitted to the charges of the same
+mismatched Gm cells, MOSCAPs and switches, stays within 0.031 FS, and its q0
+does not follow the transistor offsets. The offset therefore comes from what
+the fitted charge leaves out: the comparator's own offset and the common-mode
+sinks, which act on Ci outside the charge probes. With the tt parameters, the
+model turns a comparator offset into 0.0061 FS per mV (0.0096 FS at 2 mV,
+0.030 FS at 5 mV, Icarus, 65536 cycles at x = 0), because the loop holds the
+offset on the leaky integrator, so 0.13 FS would take about 20 mV. Neither part
+has been simulated alone over mismatch yet. An earlier run on the cells of
+commit a4a8e5d gave a sigma of 0.087 FS over nine samples.
 
 ## Model
 
