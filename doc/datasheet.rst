@@ -138,7 +138,7 @@ Noise
 The noise figures are an estimate, because ngspice has no periodic noise
 analysis and its devices are silent in a transient run. The model bench runs
 .noise on both Gm cells in phi1 and adds the kT/C noise of sampling and
-resetting Cs and Cdac (Real-number model note). The resulting charge noise per
+resetting Cs and Cdac (Real-number model note). In the CI run of commit 83c8c41 the resulting charge noise per
 cycle is 0.101 fC rms at tt, 0.080 fC at ss_cold and 0.128 fC at ff_hot, against
 a full-scale charge q1 of 23.0, 14.7 and 28.4 fC. White over the Nyquist band,
 it leaves an in-band noise of -65.2, -63.4 and -65.0 dB below a full-scale
@@ -154,7 +154,8 @@ at ss_cold and 182.7 uW at ff_hot, with the decimator excluded. The drawn core
 cutloss_ih_core is 94.3 um by 71.2 um (6709.7 um2, signoff run of
 signoff/cutloss_core.toml in the same CI run) against the budget of 3000 um2,
 which is unmet and pending. The other blocks are not drawn, and the decimator
-placed 5215 um2 of standard cells at 48 % utilization.
+placed 5215 um2 of standard cells at 48 % utilization (decimator_flow in the same
+CI run).
 
 The Schreier figure of merit, SNDR + 10 log10(BW/P) with BW = 78.125 kHz, is
 134.7 dB at the worst corner (ff_hot, 48.4 dB and 182.7 uW), 141.1 dB at tt and

@@ -274,7 +274,8 @@ held as listed in the README.
 Model fit read the decision after it changed
 --------------------------------------------
 
-The first fit of the closed-loop run (model_blocks at tt) gave negative q1 and
+The first fit of the closed-loop run (signoff sim of model_blocks at tt,
+extracted core) gave negative q1 and
 q_dac, because the steering bit was read in the middle of the window from PH2
 rise to the next PH1 rise. The comparator decides again in phiR, inside that
 window, so about half the transfers were paired with the next decision. The
@@ -285,7 +286,7 @@ Model fit residual at ss_cold
 
 With the project's reltol of 2e-3 the closed-loop run gave a charge fit
 residual of 0.90 fC rms against a DAC charge of 14.6 fC at ss_cold (signoff sim
-of model at ss_cold), over the 3 % that the fit accepts, while tt passed with
+of model at ss_cold, extracted core), over the 3 % that the fit accepts, while tt passed with
 0.11 fC. Part of it was the common-mode start-up, still visible in the first
 transfers at ss_cold, and part the solver noise of about 1 fC that the charge
 benches already met. model_blocks now runs at reltol 5e-4 and skips the first
@@ -297,7 +298,7 @@ Gm charge lags its input
 
 Fitted against the input averaged over each phi1, the charges of the
 closed-loop run left a residual of 1.06 fC rms that followed the cosine of the
-test sine (tt). The Gm charge lags its input by about a quarter of a cycle. A
+test sine (signoff sim of model_blocks at tt, extracted core). The Gm charge lags its input by about a quarter of a cycle. A
 term in the slope of the input took the residual to 0.16 fC and moved q1 by
 3 %, so the fit carries that term and the model, whose inputs are DC or a 20 kHz
 sine, leaves it out.

@@ -30,7 +30,8 @@ Parameter      Source
 q0 to q3       benches/model_blocks.sp, the closed loop with a full-scale sine
                at 3 fs/64 and charge probes between the phi2 switches and Ci
                (the ih_thd probes), real phases and steering. Least squares
-               over the last 45 transfers.
+               over the transfers after the first 16
+               (53 at tt in the CI run of commit 83c8c41).
 q_dac          the same fit, as the charge that follows the steering decision
 C_i            the same run, from the step of CIP - CIN against the charge
 c1             benches/model_loss.sp, the decay of the MOSCAP integrate-and-hold
@@ -47,7 +48,7 @@ zero without mismatch.
 
 The charge fit carries two more terms that the model leaves out. One follows
 the slope of x, because the Gm charge lags its input by about a quarter of a
-cycle, which a DC input or a 20 kHz sine never shows. The other follows
+cycle (fit of model_blocks at tt, signoff sim, extracted core), which a DC input or a 20 kHz sine never shows. The other follows
 v(n-1), the charge that Cs and Cdac take back from Ci, which the decay run
 already counts in c1. The fit fails when its residual exceeds 3 % of q_dac or
 when q1 or q_dac comes out negative (the loop sign is wrong).
@@ -72,7 +73,8 @@ of each block run. py/cutloss/sndr.py measures SNDR through a periodic Hann
 window, with bins 0 and 1 as DC, bins 66 to 68 as signal, and every other bin
 up to 256 (fs/256) as noise. Full scale is a sine of amplitude 1, the level of
 the feedback, so an ideal first-order loop gives about 54 dB at -6 dBFS by the
-linear formula and 57.3 dB measured on this record.
+linear formula and 57.3 dB measured on this record of the ideal numpy loop in
+tests/test_sndr.py.
 
 modulator_dc runs model_blocks and model_loss before the transistor modulator.
 It then starts the model from CIP - CIN and the steering bit at the start of

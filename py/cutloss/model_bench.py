@@ -43,7 +43,7 @@ def run_blocks(env, noise=True):
 
 def fit_blocks(env, noise=True):
     """Model parameters from the block records, with the diagnostic figures of the fit."""
-    folder = Path(env["SIGNOFF_DIR"])
+    folder = signoff_paths(env)[0]
     vdd = environment_number(env, "SIGNOFF_VDD")
     fit = characterise.fit_transfers(read_record(folder / "transfers.txt"), vdd)
     parameters = {name: fit[name] for name in ("q0", "q1", "q2", "q3", "q_dac", "c_i")}
@@ -69,7 +69,7 @@ def main():
     try:
         cpu = run_blocks(env)
         parameters, figures = fit_blocks(env)
-        folder = Path(env["SIGNOFF_DIR"])
+        folder = signoff_paths(env)[0]
         stimulus = model.Sine(AMPLITUDE, SIGNAL_BIN, CYCLES, skip=SETTLE)
         run = model.simulate(folder / "model", dict(parameters, seed=SEED), stimulus)
         result = sndr.measure_record(folder / "model" / "bits.txt", stimulus)

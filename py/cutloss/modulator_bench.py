@@ -11,7 +11,7 @@ import numpy as np
 
 from cutloss import model, spicedeck
 from cutloss.measure import FIRST_CYCLE, LAST_CYCLE, environment_number, modulator_dc
-from cutloss.model_bench import fit_blocks, print_figures, run_blocks
+from cutloss.model_bench import fit_blocks, print_figures, run_blocks, signoff_paths
 from cutloss.records import RecordError, crossings, half_level, read_record, value_at
 
 ROOT = spicedeck.ROOT
@@ -67,15 +67,14 @@ def model_figures(folder, env, xin, vdd, density, transistor_cpu):
 def main():
     env = os.environ
     try:
-        folder = Path(env.get("SIGNOFF_DIR", "."))
+        folder, header, netlist = signoff_paths(env)
         vdd = environment_number(env, "SIGNOFF_VDD")
         xin = environment_number(env, "SIGNOFF_XIN")
         cpu = run_blocks(env, noise=False)
-        cpu["modulator"] = spicedeck.run(ROOT / "benches" / "modulator_dc.sp", folder, "modulator_dc",
-                                         env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"],
-                                         {"xin": env["SIGNOFF_XIN"].strip()}, seconds=3600)
+        cpu["modulator"] = spicedeck.run(ROOT / "benches" / "modulator_dc.sp", folder, "modulator_dc", header,
+                                         netlist, {"xin": env["SIGNOFF_XIN"].strip()}, seconds=3600)
         figures = modulator_dc(folder, env)
-    except (RecordError, KeyError) as error:
+    except RecordError as error:
         print(f"cutloss.modulator_bench: error: {error}", file=sys.stderr)
         return 1
     figures += [(f"cpu_{name}_s", seconds) for name, seconds in cpu.items()]

@@ -107,7 +107,8 @@ The equations, the fit and the benches are in the Real-number model note
 cutloss_sinc2 (rtl/cutloss_sinc2.sv) is the sinc2 decimate-by-128 filter, with a
 15-bit word from 0 to 16384 and a one-cycle strobe at 156.25 kS/s. `make decimator`
 runs its self-checking bench around the real-number model, its reset test and the
-stock sky130hd flow (flow/decimator/run.sh, about 2 minutes of CPU on one core). The
+stock sky130hd flow (flow/decimator/run.sh, about 2 minutes of CPU on one core in a
+signoff sim of decimator_flow). The
 ports, the latency and the figures are in the Decimator note.
 
 ## Crossings
@@ -204,7 +205,7 @@ plan (clkgen_*). Three planted faults in tests/faults are applied to a copy by
 signoff. comparator_inputs_swapped.patch swaps the comparator's input gates and must
 fail comparator_delay. refp_wrong_tap.patch takes REFP from the divider tap one
 unit below VCM, so that the DAC charge falls to about 0.4 of the full-scale input
-charge, and must fail model_sndr (25.3 dB at tt, signoff sim of model on the
+charge, and must fail model_sndr (25.3 dB at tt, extracted core, signoff sim of model on the
 patched copy).
 decimator_integrator_short.patch makes the decimator's first integrator one bit
 short and must fail decimator_failures.
