@@ -65,7 +65,7 @@ CROSSINGS_ROWS := clkgen_phi1,clkgen_phi2,clkgen_phi2_max,clkgen_phir,clkgen_non
 MODULATOR_ROWS := density_error,vicm_settled,power
 SIM_JOBS := 3
 
-.PHONY: crossings crossings-blocks crossings-modulator crossings-table offset
+.PHONY: crossings crossings-blocks crossings-modulator crossings-table offset comparator-offset
 
 crossings:
 	$(MAKE) crossings-blocks
@@ -91,6 +91,14 @@ OFFSET_BUDGET := 0.01
 offset: setup layout
 	signoff sim crossings/cutloss_offset.toml modulator_dc --corner tt --at xin=0.0 --samples $(OFFSET_SAMPLES) -j $(SIM_JOBS) --out build/offset; test $$? -le 1
 	$(PYTHON) -m cutloss.tabulate offset build/offset/spec/values.csv --row offset_samples --samples $(OFFSET_SAMPLES) --nominal offset_nominal --budget $(OFFSET_BUDGET) --runs build/offset/spec
+
+# The decision comparator alone over the same number of seeds, from slow ramps of its input.
+# The loop turns its offset into about 0.0061 FS per mV at tt, so the budget is 1.6 mV.
+COMPARATOR_OFFSET_BUDGET := 1.6
+
+comparator-offset: setup
+	signoff sim crossings/cutloss_offset.toml comparator_offset --corner tt --samples $(OFFSET_SAMPLES) -j $(SIM_JOBS) --out build/comparator-offset; test $$? -le 1
+	$(PYTHON) -m cutloss.tabulate offset build/comparator-offset/spec/values.csv --row comp_offset_samples --samples $(OFFSET_SAMPLES) --nominal comp_offset_nominal --budget $(COMPARATOR_OFFSET_BUDGET) --unit mV --bench comparator_offset --runs build/comparator-offset/spec
 
 # DECIMATOR
 # The self-checking bench around the model, the reset test and the stock sky130hd flow.

@@ -170,6 +170,33 @@ Over 10 mismatch seeds at tt the input-referred offset of one cell is 3.1 mV
 one sigma (0.014 FS, over the offset budget of 0.01 FS for both cells) and
 the supply rejection of the cell's current at 1 MHz is at least 39.5 dB.
 
+Comparator offset
+-----------------
+
+The loop holds the integrator at the decision comparator's trip point, and the
+integrator keeps only c1 of its state each cycle. At zero input the mean of
+CIP - CIN therefore sits at the trip point V_t, and the bit density moves by
+
+    (1 - c1) C_i V_t / q_dac,
+
+about 0.0061 FS per mV at tt (c1 = 0.980, q_dac / C_i = 3.05 mV, model at tt).
+In the make offset run on the cells of commit 82815c8 the mean of CIP - CIN at
+the CKC rises (cycles 33 to 288) ranged from -20.6 mV to +17.1 mV, and the
+density offset of each sample was -0.0058 to -0.0073 FS per mV of it in the
+seven samples whose mean lay beyond 6 mV; the other three lay within 2.8 mV,
+where the 0.0078 FS step of the count dominates. The comparator's offset
+therefore has its own budget of 1.6 mV one sigma (0.01 FS), beside the 0.01 FS
+of the Gm cells.
+
+Reversing the comparator's inputs and undoing it at the output (chopping) was
+tried on the model's equations at the tt parameters (scratch Python runs,
+-6 dBFS sine, 65536 cycles) and rejected. With the leaky integrator the
+alternating trip point holds the loop in its idle pattern: at a 10 mV offset,
+chopping every cycle pulled the density 0.0625 FS toward zero at x = 0.25
+and gave 22.5 dB of SNDR, and chopping every 64 cycles gave 48.5 dB, against
+54.0 dB unchopped. The
+input pair is sized for offset instead (Design failures, comparator offset).
+
 Blocks and ports
 ----------------
 

@@ -42,11 +42,31 @@ fast-corner threshold. It is on the pending list already.
 The clkgen and comparator figures are the same at ss_cold and ss_lowrc, and at
 ff_hot and ff_highrc, because those blocks hold no kit resistor or capacitor.
 
+The whole modulator
+-------------------
+
+``make crossings-modulator`` ran modulator_dc at x = 0.5 on the cells of commit
+0731ea4, with the extracted core, at the three corners and the six crossings
+(signoff sim of crossings/cutloss_crossings.toml, 9 runs, 13.3 to 16.7 minutes
+of CPU each for the transistor run):
+
+============  ================  ====================  =======  =======  =======  =========  ==========  =========  =======  ========  =========
+Bench         Figure            Limit                 tt       ss_cold  ff_hot   ss_hot_lv  ff_cold_hv  ff_hot_lv  tt_cold  ss_lowrc  ff_highrc
+============  ================  ====================  =======  =======  =======  =========  ==========  =========  =======  ========  =========
+modulator_dc  density_error     at most 0.02 FS       0.01562  0.01562  0.01562  0.01562    0.01562     0.01562    0.01562  0.01562   0.01562
+modulator_dc  vicm_error_33_mv  -40 to 40 mV          -11.2    2.1      0.9795   -6.713     -17.9       -16.54     -0.5458  -2.837    -4.884
+modulator_dc  power_uw          at most 200 uW at tt  107.6    57.72    182      85.17      162.6       102.1      99.3     62.03     176.2
+============  ================  ====================  =======  =======  =======  =========  ==========  =========  =======  ========  =========
+
+The modulator starts up and meets its density error at x = 0.5 at every
+crossing, and the integrating common mode settles within 18 mV of its target by
+cycle 33. The model fitted at each crossing agrees within 0.0078 FS. Only x =
+0.5 was run at the crossings, not the other four inputs. The run predates the
+larger input pair of the decision comparator (Design failures, comparator
+offset), which has not been run at the crossings.
+
 Not run yet
 -----------
 
-- The whole modulator at x = 0.5 at the crossings (``make crossings-modulator``)
-  was started after the block runs but had not finished when this note was
-  written, so start-up and density error at the crossings are not shown here.
 - The block runs above predate the 7 uA common-mode sinks and the steering gap
   row (clkgen_steering).

@@ -197,7 +197,8 @@ Open items
 
 signoff/pending lists what is unmet, with its best figure: the supply
 rejection over the mismatch run, technique_gain at ff_hot, the offset over
-mismatch (sigma 0.089 FS against 0.01 FS, make offset), the
-modulator at the crossings, the core area, VRS tracking, the CPU budget of one
+mismatch (sigma 0.039 FS against 0.01 FS, make offset) and the comparator's
+share of it (2.1 mV one sigma against 1.6 mV, make comparator-offset), the
+crossings on the present cells, the core area, VRS tracking, the CPU budget of one
 modulator run, the fine-step reference on the present cells and the reset
 release race.

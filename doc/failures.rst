@@ -108,6 +108,48 @@ resolved correctly with a 50 ps step. The charge tolerance of the time-step
 control does not see the small internal nodes. modulator_dc now carries an idle
 source whose breakpoints hold the step at 0.2 ns around each evaluation.
 
+Comparator offset
+-----------------
+
+make offset on the cells of commit 82815c8 gave a sigma of 0.089 FS against the
+budget of 0.01 FS. In each sample the mean of CIP - CIN at the CKC rises
+followed the density offset at about -0.0065 FS per mV, which is the loop
+holding the integrator at the comparator's trip point while the integrator
+leaks (Architecture, section Comparator offset). What was left after taking
+that part out was 0.011 FS one sigma, the Gm cells and the rest.
+
+The comparator alone (comparator_offset, slow ramps of the differential input
+up and down at tt, 10 seeds, schematic, ``make comparator-offset``) had a trip
+point of 12.1 mV one sigma with its 2/0.3 um input pair, at an overdrive of
+about 1 V. Scratch runs of the same bench over the same 10 seeds:
+
+====================================================  ==============  ===========
+Input pair, tail, latch                               sigma (mV)      decision at
+                                                                      ss_cold (ns)
+====================================================  ==============  ===========
+2/0.3, tail 2/0.15, latch 1/0.15 and 0.6/0.15         12.1            1.29
+8/1, tail 1/0.5 (current-limited), latch at l=0.5      2.5             8.87
+8/1, tail 4/0.15                                       3.3             1.61
+16/0.5, tail 4/0.15                                    2.9             1.17
+16/2, tail 8/0.15                                      2.1             2.19
+16/2, tail 8/0.15, latch 2/0.3                         2.5             3.93
+====================================================  ==============  ===========
+
+The decision time has to stay well inside the step pacer's window and the
+10 ns row, so the current-limited tail was dropped, and longer latch devices
+bought nothing. The cell now has the 16/2 um pair and an 8/0.15 um tail: 2.1 mV
+one sigma, 0.76 / 2.19 / 0.53 ns at tt / ss_cold / ff_hot at 1 mV overdrive,
+and 12.2 uW at tt against 3.3 uW before. The larger gates couple the tail's
+swing into Ci as common mode, which moved VICM at cycle 33 from -11.5 mV to
++0.9 mV off its target at tt (nominal run of make offset).
+
+make offset with the 16/2 um pair gave a sigma of 0.039 FS (0.043 FS with the
+8/1 um pair, same seeds, extracted core). In the loop the mean of CIP - CIN
+still spreads by 4.9 mV one sigma, more than the 2.1 mV of the comparator
+alone, and three samples give nearly the same mean with either pair, so part
+of the in-loop trip point comes from devices that both runs share. It has not
+been found, and the row stays pending.
+
 Modulator run over its CPU budget
 ---------------------------------
 

@@ -107,6 +107,15 @@ def test_offset_command(capsys, budget, status):
     assert "sigma = 0.0090211\n" in out
 
 
+def test_offset_unit(capsys):
+    argv = ["offset", str(FOLDER / "offset/values.csv"), "--row", "offset_samples", "--samples", "10",
+            "--budget", "0.01", "--unit", "mV"]
+    assert tabulate.main(argv) == 0
+    out = capsys.readouterr().out
+    assert out.startswith("| Sample | Offset (mV) |\n")
+    assert "meets the budget of 0.01 mV over 10 samples at tt" in out
+
+
 def test_crossings_command(rows, capsys):
     argv = ["crossings", "config.toml", str(FOLDER / "missing/values.csv"), "--rows", ",".join(ROWS),
             "--corners", "tt,hot"]

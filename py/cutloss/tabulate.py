@@ -201,8 +201,9 @@ class Offset:
         self.mean = statistics.mean(self.offsets)
         self.sigma = statistics.stdev(self.offsets)
 
-    def table(self, seeds=None):
-        header = "| Sample | Seed | Offset (FS) |\n|---|---|---|\n" if seeds else "| Sample | Offset (FS) |\n|---|---|\n"
+    def table(self, seeds=None, unit="FS"):
+        header = (f"| Sample | Seed | Offset ({unit}) |\n|---|---|---|\n" if seeds
+                  else f"| Sample | Offset ({unit}) |\n|---|---|\n")
         lines = []
         for value in self.samples:
             seed = f" {seeds[value.sample]} |" if seeds else ""
@@ -230,6 +231,7 @@ def main(argv=None):
     offset.add_argument("--nominal", help="row of the same figure without mismatch")
     offset.add_argument("--runs", help="folder of the runs, to read each sample's seed")
     offset.add_argument("--bench", default="modulator_dc")
+    offset.add_argument("--unit", default="FS", help="unit of the row's figure and of the budget")
 
     arguments = parser.parse_args(argv)
     try:
@@ -246,7 +248,7 @@ def main(argv=None):
         values = read_values(arguments.values)
         result = Offset(values, arguments.row, arguments.samples)
         found = seeds(arguments.runs, arguments.bench, arguments.samples) if arguments.runs else None
-        print(result.table(found), end="")
+        print(result.table(found, arguments.unit), end="")
         if arguments.nominal:
             nominal = [value for value in values if value.row == arguments.nominal
                        and value.sample is None and value.statistic is None]
@@ -256,7 +258,7 @@ def main(argv=None):
         print(f"mean = {result.mean + 0.0:.6g}")
         print(f"sigma = {result.sigma:.6g}")
         met = result.sigma <= arguments.budget
-        print(f"sigma {'meets' if met else 'misses'} the budget of {number(arguments.budget)} FS"
+        print(f"sigma {'meets' if met else 'misses'} the budget of {number(arguments.budget)} {arguments.unit}"
               f" over {arguments.samples} samples at {result.corner}")
         return 0 if met else 1
     except RecordError as error:
