@@ -138,10 +138,15 @@ Input pair, tail, latch                               sigma (mV)      decision a
 The decision time has to stay well inside the step pacer's window and the
 10 ns row, so the current-limited tail was dropped, and longer latch devices
 bought nothing. The cell now has the 16/2 um pair and an 8/0.15 um tail: 2.1 mV
-one sigma, 0.76 / 2.19 / 0.53 ns at tt / ss_cold / ff_hot at 1 mV overdrive,
+one sigma, 1.13 / 2.19 / 0.76 ns at tt / ss_cold / ff_hot at 1 mV overdrive,
 and 12.2 uW at tt against 3.3 uW before. The larger gates couple the tail's
 swing into Ci as common mode, which moved VICM at cycle 33 from -11.5 mV to
-+0.9 mV off its target at tt (nominal run of make offset).
++0.9 mV off its target at tt (nominal run of make offset), and in the CI run
+of commit c89768f from 1.6 to 8.4 mV at ss_cold and from 0.7 to 17.2 mV at
+ff_hot (x = 0). With VICM higher, the sampling MOSCAP keeps more of its
+capacitance, and technique_gain at ff_hot rose from 0.84 to 1.29 (0.55 to 0.59
+at tt, 0.34 to 0.38 at ss_cold). Cancelling that coupling, or setting the
+VICM target for it, has not been tried yet.
 
 make offset with the 16/2 um pair gave a sigma of 0.039 FS (0.043 FS with the
 8/1 um pair, same seeds, extracted core). In the loop the mean of CIP - CIN
@@ -149,6 +154,12 @@ still spreads by 4.9 mV one sigma, more than the 2.1 mV of the comparator
 alone, and three samples give nearly the same mean with either pair, so part
 of the in-loop trip point comes from devices that both runs share. It has not
 been found, and the row stays pending.
+
+The change costs simulation time: in the CI run of commit c89768f one
+modulator run took 1299 s to 1688 s of CPU against 734 s to 867 s with the old
+pair (CI run of commit bf235ab), with nothing else changed in the simulated
+cells. Where the time goes has not been measured (cpu_budget on the pending
+list).
 
 Modulator run over its CPU budget
 ---------------------------------
@@ -380,3 +391,13 @@ Simulation targets without the drawn core
 simulated from build/layout/cutloss_ih_core.gds and only `make test` drew it.
 make dc, reference, crossings-blocks, crossings-modulator and offset now draw the
 core first.
+
+Fault patch against a changed cell
+----------------------------------
+
+The planted fault comparator_inputs_swapped is a patch whose context held the
+old 2/0.3 um input pair. After the pair was resized, the patch no longer
+applied, and the fault check of the CI run of commit c89768f could not plant
+it. The patch now swaps the gates of the 16/2 um pair. A planted fault has to
+be regenerated with every change to the lines it touches.
+

@@ -34,12 +34,15 @@ doc/failures.rst.
 The core cutloss_ih_core is drawn and every transistor row of
 signoff/cutloss.toml simulates its C-only extraction, with the other blocks as
 schematics. The figures below come from `.ci/run` in a clean clone with an empty
-HOME for commit 83c8c41 (48.4 minutes of wall time and 331 minutes of CPU on 8
-cores): SIGNOFF OPEN for cutloss, with only the two pending rows failing and the
-three planted faults caught, and SIGNOFF PASS for cutloss_core (zero DRC errors,
+HOME for commit c89768f, which has the larger comparator input pair. Every row
+below had its figure in that run; the rows not met are the two pending ones.
+That run's fault check could not apply the planted comparator fault, whose
+patch still held the old input pair, so the run did not end in SIGNOFF OPEN;
+the patch is fixed in the next commit (Design failures, fault patch against a
+changed cell). cutloss_core was signed off on commit 83c8c41 (zero DRC errors,
 LVS match, core_cm_stability 78.0, 79.5 and 77.6 deg, the planted layout fault
-caught, cutloss_ih_core.area_um2 = 6709.7). The CI run of commit bf235ab gave the
-same row figures. The model rows come from the real-number model fitted at each corner, and the
+caught, cutloss_ih_core.area_um2 = 6709.7); the core has not changed since. The
+model rows come from the real-number model fitted at each corner, and the
 decimator rows from logic simulation and the flow. Rows not met are listed with
 their best figures in signoff/pending, which CI prints. The datasheet
 (doc/datasheet.rst) gives the same figures with the noise estimate and the curves.
@@ -48,22 +51,22 @@ their best figures in signoff/pending, which CI prints. The datasheet
 |---|---|---|---|---|---|
 | function_tt: density error at five inputs | at most 0.02 FS | 0.0156 | | | met |
 | density_error | at most 0.02 FS | 0.0156 | 0.0156 | 0.0156 | met |
-| power (tt, five inputs) | at most 200 uW | 108.1 | | | met |
-| ih_thd | at most -50 dBc | -57.0 | -57.3 | -56.3 | met |
-| ih_psrr | at least 30 dB | 53.4 | 38.6 | 41.1 | met |
-| ih_psrr_mismatch (10 samples at tt) | at least 30 dB | 11.3 to 46.9 (4 of 10 below) | | | pending |
+| power (tt, five inputs) | at most 200 uW | 117.0 | | | met |
+| ih_thd | at most -50 dBc | -59.5 | -56.2 | -54.7 | met |
+| ih_psrr | at least 30 dB | 56.9 | 44.4 | 56.5 | met |
+| ih_psrr_mismatch (10 samples at tt) | at least 30 dB | 16.3 to 39.7 (4 of 10 below) | | | pending |
 | gm_cm_stability | at least 60 deg | 78.0 | 79.5 | 77.6 | met |
 | core_cm_stability (cutloss_core.toml) | at least 60 deg | met | met | met | met |
-| comparator_delay | at most 10 ns | 0.57 | 1.29 | 0.38 | met |
-| model_sndr (-6 dBFS, model) | at least 46 dB (stretch 52) | 52.5 | 51.0 | 48.4 | met (stretch met at tt only) |
-| model_agreement (five inputs) | at most 0.016 FS | 0 | 0.0078 | 0.0156 | met |
+| comparator_delay | at most 10 ns | 1.13 | 2.19 | 0.76 | met |
+| model_sndr (-6 dBFS, model) | at least 46 dB (stretch 52) | 53.1 | 48.8 | 51.5 | met (stretch met at tt only) |
+| model_agreement (five inputs) | at most 0.016 FS | 0 | 0.0078 | 0 | met |
 | decimator_* (tt only, the benches have no_corners) | no failures of at least 256 words, no unknown outputs, slacks at least 0, no route violations | 0 of 1024, 0, setup 33.0 and 37.8 ns, hold 0.52 and 0.14 ns (slow, fast), 0 | | | met |
-| vicm_settled (project row) | within 40 mV of 0.15 VDD | -11.5 | 2.1 | 1.0 | met |
-| technique_gain (project row) | at most 0.7 | 0.55 | 0.34 | 0.84 | pending |
+| vicm_settled (project row) | within 40 mV of 0.15 VDD | 1.4 | 8.8 | 17.6 | met |
+| technique_gain (project row) | at most 0.7 | 0.59 | 0.38 | 1.29 | pending |
 | clkgen_* (project rows) | phi1 >= 22 ns, phi2 3 to 10 ns, phiR >= 13 ns, gap >= 0.3 ns | met | met | met | met |
 | clkgen_steering (project row) | PH2D, PH2X apart from PH1 and PHR by at least 0.3 ns | 0.51 | 0.94 | 0.365 | met |
 
-Power is 58.1 uW at ss_cold and 182.7 uW at ff_hot. The model runs 1.7 x 10^5 to 3.4 x 10^5 times faster per
+Power is 63.1 uW at ss_cold and 196.6 uW at ff_hot. The model runs 2.4 x 10^5 to 5.6 x 10^5 times faster per
 cycle than the transistor modulator (model_speedup, printed by each modulator_dc
 run).
 
