@@ -36,10 +36,13 @@ signoff/cutloss.toml simulates its C-only extraction, with the other blocks as
 schematics. The figures below come from `.ci/run` in a clean clone with an empty
 HOME for commit c89768f, which has the larger comparator input pair. Every row
 below had its figure in that run; the rows not met are the two pending ones.
-That run's fault check could not apply the planted comparator fault, whose
-patch still held the old input pair, so the run did not end in SIGNOFF OPEN;
-the patch is fixed in the next commit (Design failures, fault patch against a
-changed cell). cutloss_core was signed off on commit 83c8c41 (zero DRC errors,
+The run took 85.7 minutes of wall time and 595 minutes of CPU, and ended in
+SIGNOFF FAIL for cutloss: the spec check was open with only the two pending rows
+failing, and two of the three planted faults were caught, but the fault check
+could not apply the planted comparator fault, whose patch still held the old
+input pair. The patch is fixed in the next commit (Design failures, fault patch
+against a changed cell). Because .ci/run stops at the first configuration that
+fails, signoff/cutloss_core.toml was not run in it. cutloss_core was signed off on commit 83c8c41 (zero DRC errors,
 LVS match, core_cm_stability 78.0, 79.5 and 77.6 deg, the planted layout fault
 caught, cutloss_ih_core.area_um2 = 6709.7); the core has not changed since. The
 model rows come from the real-number model fitted at each corner, and the
@@ -145,14 +148,16 @@ exit status stays non-zero while any of them is unmet.
 then runs `signoff run` whole on each configuration in signoff/. CI (.ci/run) installs what is missing and runs
 `make test`.
 
-One modulator run of 288 cycles takes about 14 minutes of CPU on one thread at tt
-with the CI deck (trtol=1, extracted core), and 18 to 19 minutes with trtol=0.5,
-which the fine-step reference asks for on the present cells. Both are over the
-5-minute budget and on the pending list. The bench is allowed 40 minutes of wall
-time in signoff/cutloss.toml, and modulator_dc adds 3 to 4 minutes of block runs
-for the model. The whole of CI for commit 83c8c41 took 48.4 minutes of wall time on
-8 cores (331 minutes of CPU), against the aim of 30 minutes; most of it is the 15
-modulator runs.
+One modulator run of 288 cycles took 21.6 to 28.1 minutes of CPU on one thread
+with the CI deck (trtol=1, extracted core) in the CI run of commit c89768f, with
+eight runs at once, against 12 to 14.5 minutes before the comparator pair was
+enlarged; trtol=0.5, which the fine-step reference asks for, took 18 to 19
+minutes on the older cells. All are over the 5-minute budget and on the pending
+list. The bench is allowed 40 minutes of wall time in signoff/cutloss.toml, and
+modulator_dc adds 2.7 to 4.8 minutes of block runs for the model. The whole of
+CI took 85.7 minutes of wall time on 8 cores (595 minutes of CPU) for commit
+c89768f and 48.4 minutes for commit 83c8c41, against the aim of 30 minutes;
+most of it is the 15 modulator runs.
 
 ## Blocks and ports
 
