@@ -40,8 +40,13 @@ The run took 85.7 minutes of wall time and 595 minutes of CPU, and ended in
 SIGNOFF FAIL for cutloss: the spec check was open with only the two pending rows
 failing, and two of the three planted faults were caught, but the fault check
 could not apply the planted comparator fault, whose patch still held the old
-input pair. The patch is fixed in the next commit (Design failures, fault patch
-against a changed cell). Because .ci/run stops at the first configuration that
+input pair. The patch is fixed in the next commit, 73ae277 (Design failures, fault patch
+against a changed cell). On that commit, `signoff run signoff/cutloss.toml
+--only faults` in a clean clone applied the regenerated patch, and the patched
+comparator bench gave no comparator_delay value at any corner, the outcome that
+the fault check of the CI run of commit 83c8c41 counted as caught; the verdict
+of that fault run was not waited for, and the whole of CI has not been run on
+73ae277 or later. Because .ci/run stops at the first configuration that
 fails, signoff/cutloss_core.toml was not run in it. cutloss_core was signed off on commit 83c8c41 (zero DRC errors,
 LVS match, core_cm_stability 78.0, 79.5 and 77.6 deg, the planted layout fault
 caught, cutloss_ih_core.area_um2 = 6709.7); the core has not changed since. The
