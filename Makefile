@@ -93,7 +93,8 @@ offset: setup layout
 	$(PYTHON) -m cutloss.tabulate offset build/offset/spec/values.csv --row offset_samples --samples $(OFFSET_SAMPLES) --nominal offset_nominal --budget $(OFFSET_BUDGET) --runs build/offset/spec
 
 # The decision comparator alone over the same number of seeds, from slow ramps of its input.
-# The loop turns its offset into about 0.0061 FS per mV at tt, so the budget is 1.6 mV.
+# The loop turns its offset into about 0.0061 FS per mV at tt (model), so the budget is 1.6 mV,
+# the same as the row comp_offset_sigma in crossings/cutloss_offset.toml.
 COMPARATOR_OFFSET_BUDGET := 1.6
 
 comparator-offset: setup

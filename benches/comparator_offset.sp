@@ -38,6 +38,8 @@ cbs bs 0 10f
 .control
 set num_threads=1
 save v(y) v(inp) v(inn)
+* A control block takes no parameters: 50.25u is tstart + 2 tramp + 50n, and the td of the
+* measures below are tstart and tstart + tramp, so they follow any change to those.
 tran 0.1n 50.25u
 
 let vdiff = v(inp) - v(inn)

@@ -7,7 +7,7 @@ Xrstinv RST VSS VSS VDD VDD rst_n sky130_fd_sc_hd__inv_1
 * STRONGARM, PMOS INPUT
 * The input common mode is 0.27 V, so the pair is PMOS and every inner node precharges to VSS.
 * The loop holds the integrator at the comparator's trip point, and the integrator loss turns
-* that into about 0.0061 FS of offset per mV at tt, so the pair is sized for offset: 32 um2 a
+* that into about 0.0061 FS of offset per mV at tt (model), so the pair is sized for offset: 32 um2 a
 * device gave 2.1 mV one sigma over 10 seeds (comparator_offset), where 0.6 um2 gave 12.1 mV.
 Xtail tail ck_n VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ wide, so the large pair decides in 2.2 ns at ss_cold
 Xinp side_n INP tail VDD sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 32 um2 for offset; 8 um2 gave 3.3 mV one sigma

@@ -179,7 +179,10 @@ CIP - CIN therefore sits at the trip point V_t, and the bit density moves by
 
     (1 - c1) C_i V_t / q_dac,
 
-about 0.0061 FS per mV at tt (c1 = 0.980, q_dac / C_i = 3.05 mV, model at tt).
+about 0.0061 FS per mV at tt (Icarus runs of the model at x = 0 with a
+comparator offset, on the parameters fitted in the run without mismatch of
+make offset on commit 82815c8, extracted core: c1 = 0.980, q_dac / C_i =
+3.05 mV).
 In the make offset run on the cells of commit 82815c8 the mean of CIP - CIN at
 the CKC rises (cycles 33 to 288) ranged from -20.6 mV to +17.1 mV, and the
 density offset of each sample was -0.0058 to -0.0073 FS per mV of it in the
