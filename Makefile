@@ -53,6 +53,19 @@ reference: setup layout
 	signoff sim tests/reference.toml modulator_cut modulator_ref --corner $(REFERENCE_CORNERS) --at xin=0.25 --at cycles=$(REFERENCE_CYCLES) -j 2 --out build/reference
 	$(PYTHON) -m cutloss.reference build/reference/spec $(REFERENCE_CORNERS)
 
+# CPU PROFILE
+# modulator_dc cut to PROFILE_CYCLES at tt, then the same deck run twice more by the profiler:
+# once with the phases saved, once stopped at every window boundary, so that time points,
+# Newton iterations and CPU are split by window. Kept out of CI, about 12 minutes of CPU.
+PROFILE_CYCLES := 40
+PROFILE_RUN := build/cpu-profile/spec/modulator_cut/tt_cycles_$(PROFILE_CYCLES).0_xin_0.25
+
+.PHONY: cpu-profile
+
+cpu-profile: setup layout
+	signoff sim tests/reference.toml modulator_cut --corner tt --at xin=0.25 --at cycles=$(PROFILE_CYCLES) --out build/cpu-profile
+	$(PYTHON) -m cutloss.cpu_profile $(PROFILE_RUN)
+
 # CROSSINGS AND OFFSET
 # Kept out of CI. The block benches run at the corners of the locked rows and at the crossings
 # that the ranges of the specification allow, and the modulator starts up at xin = 0.5 last.

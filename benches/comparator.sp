@@ -15,7 +15,8 @@ rcompsup compsup_src vdd_comp 1
 * CLOCK AND RESET
 vclk clk_src 0 pulse(0 {vdd} 5n 100p 100p {period/2-100p} {period})
 rclk clk_src clk 50
-vrst rst_src 0 pwl(0 0 215n 0 215.1n {vdd})
+* RST_N rises in the CLK high before the one at 205 ns, so RST falls at the PH1 rise near 205 ns.
+vrst rst_src 0 pwl(0 0 165n 0 165.1n {vdd})
 rrst rst_src rst_n 50
 xclkgen vdd_clk 0 clk rst_n ph1 ph1b ph2 ph2b phr phrb ckc rst cutloss_clkgen
 cph1 ph1 0 90f
@@ -52,7 +53,7 @@ cbs bs 0 10f
 
 .control
 set num_threads=1
-save v(compsup_src) v(ckc) v(y) v(yb) v(bs) v(inp) v(inn) i(vcompsup)
+save v(compsup_src) v(ckc) v(y) v(yb) v(bs) v(inp) v(inn) i(vcompsup) v(rst) v(xdut.up) v(xdut.down)
 tran 20p 410n
 
 let half = v(compsup_src)[0]/2
@@ -73,13 +74,19 @@ meas tran ypos1 find v(y) at=254n
 meas tran yneg1 find v(y) at=304n
 meas tran ypos2 find v(y) at=354n
 meas tran yneg2 find v(y) at=404n
-meas tran y_rst find v(y) at=225n
-meas tran yb_rst find v(yb) at=225n
-meas tran bs_rst find v(bs) at=225n
+meas tran y_rst find v(y) at=200n
+meas tran yb_rst find v(yb) at=200n
+meas tran bs_rst find v(bs) at=200n
 meas tran bs1 find v(bs) at=280n
 meas tran bs2 find v(bs) at=330n
 
 meas tran idd avg i(vcompsup) from=255n to=405n
+
+* RST must fall only after CKC has fallen and both StrongARM outputs have precharged to VSS,
+* or the latch takes the last decision made in reset.
+meas tran rst_fall when v(rst)=$&half fall=1
+meas tran up_at_release find v(xdut.up) at=rst_fall
+meas tran down_at_release find v(xdut.down) at=rst_fall
 
 * A wrong sign leaves the figure undefined, so the echo below voids the run.
 let ok_pos = (ypos1 gt half) & (ypos2 gt half) & (tpos1 lt 18n) & (tpos2 lt 18n)
@@ -104,7 +111,8 @@ let overdrives[2] = dpos2
 let overdrives[3] = -dneg2
 let overdrive_mv = 1e3*vecmin(overdrives)
 let bs_ok = (bs1 gt half) & (bs2 lt half)
-let reset_ok = (y_rst lt half) & (yb_rst gt half) & (bs_rst lt half)
+let precharged_ok = (up_at_release lt 0.1*half) & (down_at_release lt 0.1*half)
+let reset_ok = (y_rst lt half) & (yb_rst gt half) & (bs_rst lt half) & precharged_ok
 let comp_power_uw = -idd*v(compsup_src)[0]*1e6
 echo "decision_ns = $&decision_ns"
 echo "decision_pos_ns = $&decision_pos_ns"
@@ -112,6 +120,7 @@ echo "decision_neg_ns = $&decision_neg_ns"
 echo "overdrive_mv = $&overdrive_mv"
 echo "bs_ok = $&bs_ok"
 echo "reset_ok = $&reset_ok"
+echo "precharged_ok = $&precharged_ok"
 echo "comp_power_uw = $&comp_power_uw"
 .endc
 

@@ -31,7 +31,7 @@ option reltol=5e-4
 set wr_singlescale
 set wr_vecnames
 save ph1 ph2 y cip cin inp inn vprobep#branch vproben#branch
-tran 1n 3.46u 0 uic
+tran 1n 3.1u 0 uic
 wrdata transfers.txt v(ph1) v(ph2) v(y) v(cip) v(cin) v(inp) v(inn) vprobep#branch vproben#branch
 .endc
 .end

@@ -12,7 +12,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save ph2 cip cin
-tran 1n 4.06u 1.1u uic
+tran 1n 2.56u 1.1u uic
 wrdata loss_moscap.txt v(ph2) v(cip) v(cin)
 .endc
 .end

@@ -1,46 +1,88 @@
 .subckt cutloss_clkgen VDD VSS CLK RST_N PH1 PH1B PH2 PH2B PHR PHRB CKC RST
 
-* PHI1
-Xclkinv CLK VSS VSS VDD VDD clk_n sky130_fd_sc_hd__inv_1
-* PHR comes back through a short delay cell, because the bare gap to PH1 rise is only 0.36 ns at ff.
-Xphrhold PHR VSS VSS VDD VDD phr_late sky130_fd_sc_hd__dlygate4sd1_1
-Xph1nor clk_n phr_late VSS VSS VDD VDD ph1_int sky130_fd_sc_hd__nor2_1
-Xph1buf ph1_int VSS VSS VDD VDD PH1 sky130_fd_sc_hd__buf_6  $ 100 fF of PH1 load with edges under 0.5 ns
-Xph1inv ph1_int VSS VSS VDD VDD PH1B sky130_fd_sc_hd__inv_4  $ 60 fF of PH1B load
+* CLOCK INVERSION
+XclknN clk_n CLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88 $ drives two gates and a latch
+XclknP clk_n CLK VDD VDD sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.38 as=0.38 pd=2.9 ps=2.9 $ twice the NMOS for equal edges
 
-* PHI2 PULSE
-* The pulse is timed by dlygate4sd3_1 cells, whose delay spreads by only about 1.5 times over
-* the corners, so 14 of them keep PH2 between 3.4 ns (ff) and 5.1 ns (tt).
-Xstart CLK PH1 VSS VSS VDD VDD start sky130_fd_sc_hd__nor2_1
-Xstartinv start VSS VSS VDD VDD start_n sky130_fd_sc_hd__inv_1
-Xdelay1 start VSS VSS VDD VDD delay1 sky130_fd_sc_hd__dlygate4sd3_1
-Xdelay2 delay1 VSS VSS VDD VDD delay2 sky130_fd_sc_hd__dlygate4sd3_1
-Xdelay3 delay2 VSS VSS VDD VDD delay3 sky130_fd_sc_hd__dlygate4sd3_1
-Xdelay4 delay3 VSS VSS VDD VDD delay4 sky130_fd_sc_hd__dlygate4sd3_1
-Xdelay5 delay4 VSS VSS VDD VDD delay5 sky130_fd_sc_hd__dlygate4sd3_1
-Xdelay6 delay5 VSS VSS VDD VDD delay6 sky130_fd_sc_hd__dlygate4sd3_1
-Xdelay7 delay6 VSS VSS VDD VDD delay7 sky130_fd_sc_hd__dlygate4sd3_1
-Xdelay8 delay7 VSS VSS VDD VDD delay8 sky130_fd_sc_hd__dlygate4sd3_1
-Xdelay9 delay8 VSS VSS VDD VDD delay9 sky130_fd_sc_hd__dlygate4sd3_1
-Xdelay10 delay9 VSS VSS VDD VDD delay10 sky130_fd_sc_hd__dlygate4sd3_1
-Xdelay11 delay10 VSS VSS VDD VDD delay11 sky130_fd_sc_hd__dlygate4sd3_1
-Xdelay12 delay11 VSS VSS VDD VDD delay12 sky130_fd_sc_hd__dlygate4sd3_1
-Xdelay13 delay12 VSS VSS VDD VDD delay13 sky130_fd_sc_hd__dlygate4sd3_1
-Xdelay14 delay13 VSS VSS VDD VDD done sky130_fd_sc_hd__dlygate4sd3_1
-Xph2nor start_n done VSS VSS VDD VDD ph2_int sky130_fd_sc_hd__nor2_1
-Xph2buf ph2_int VSS VSS VDD VDD PH2 sky130_fd_sc_hd__buf_4  $ 60 fF of PH2 load
-Xph2inv ph2_int VSS VSS VDD VDD PH2B sky130_fd_sc_hd__inv_2  $ 20 fF of PH2B load
+* PHI1
+* PH1 waits for PHR through two inverters, so that PHR has fallen before the sampling switches close.
+XlatenN phr_late_n PHR VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, delay element
+XlatenP phr_late_n PHR VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long and weak, slows the PHR fall for the gap to PH1
+XlateN phr_late phr_late_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
+XlateP phr_late phr_late_n VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ twice the NMOS
+Xph1nA ph1_int clk_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88 $ NOR of clk_n and phr_late
+Xph1nB ph1_int phr_late VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88 $ same as Xph1nA
+Xph1pA ph1_stack clk_n VDD VDD sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.75 as=0.75 pd=5.78 ps=5.78 $ two in series, four times the NMOS
+Xph1pB ph1_int phr_late ph1_stack VDD sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.75 as=0.75 pd=5.78 ps=5.78 $ same as Xph1pA
+Xph1bN PH1B ph1_int VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 60 fF of PH1B and the PH1 driver gate
+Xph1bP PH1B ph1_int VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice the NMOS
+Xph1N PH1 PH1B VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 100 fF of PH1 load with edges under 0.5 ns
+Xph1P PH1 PH1B VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ twice the NMOS
+
+* PHI2 START
+* start is high from the PH1 fall to the next CLK rise.
+XstartnA start CLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ NOR of CLK and PH1
+XstartnB start PH1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ same as XstartnA
+XstartpA start_stack CLK VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ two in series, weak for the gap from PH1 to PH2
+XstartpB start PH1 start_stack VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ same as XstartpA
+XstartinvN start_n start VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
+XstartinvP start_n start VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ twice the NMOS
+
+* PHI2 TIMER
+* The timing node is held at VDD until start rises, then falls through the resistor. The
+* capacitor is an NMOS gate, which stays in inversion from VDD down past the detector threshold,
+* so its value hardly moves over the ramp.
+Xtimerpre timer start VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ precharge in phi1, 0.3 ns against the capacitor
+Xtimerres timer timer_low VSS sky130_fd_pr__res_high_po_0p35 l=64 $ about 66k, sets phi2 with the capacitor
+Xtimersw timer_low start VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 300 Ohm, small beside the resistor
+Xtimercap VSS timer VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=2.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ about 105 fF of gate, small for the C VDD^2 of each cycle
+XdetN done timer VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ detector, threshold near VDD/2
+XdetP done timer VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1 $ three times the NMOS centres the threshold
+* Once done rises it bypasses the resistor, so a supply step cannot cross the threshold twice. It
+* ends on the start switch, so it never fights the precharge.
+Xtimerlock timer done timer_low VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, hysteresis only
+XdonenN done_n done VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
+XdonenP done_n done VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ twice the NMOS
+
+* PHI2
+Xph2nA ph2_int start_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88 $ NOR of start_n and done
+Xph2nB ph2_int done VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88 $ same as Xph2nA
+Xph2pA ph2_stack start_n VDD VDD sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.75 as=0.75 pd=5.78 ps=5.78 $ two in series, four times the NMOS
+Xph2pB ph2_int done ph2_stack VDD sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.75 as=0.75 pd=5.78 ps=5.78 $ same as Xph2pA
+Xph2bN PH2B ph2_int VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 20 fF of PH2B and the PH2 driver gate
+Xph2bP PH2B ph2_int VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ twice the NMOS
+Xph2N PH2 PH2B VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 60 fF of PH2 load and the steering gates
+Xph2P PH2 PH2B VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice the NMOS
 
 * PHIR AND COMPARATOR CLOCK
-Xdoneinv done VSS VSS VDD VDD done_n sky130_fd_sc_hd__inv_1
-Xphrnor CLK done_n PH2 VSS VSS VDD VDD phr_int sky130_fd_sc_hd__nor3_1
-Xphrbuf phr_int VSS VSS VDD VDD PHR sky130_fd_sc_hd__buf_6  $ 80 fF of PHR load
-Xphrinv phr_int VSS VSS VDD VDD PHRB sky130_fd_sc_hd__inv_4  $ 80 fF of PHRB load
-Xckcbuf phr_int VSS VSS VDD VDD CKC sky130_fd_sc_hd__buf_4  $ 40 fF on CKC, own buffer so the comparators see a clean edge
+* PHR waits for PH2 through two more inverters, so that the steered pulses PH2D and PH2X, one
+* gate behind PH2, have fallen first.
+Xph2latenN ph2_late_n PH2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
+Xph2latenP ph2_late_n PH2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long and weak, slows the PH2 fall for the gap to PHR
+Xph2lateN ph2_late ph2_late_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
+Xph2lateP ph2_late ph2_late_n VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ twice the NMOS
+XphrnA phr_int CLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88 $ NOR of CLK, done_n and the delayed PH2
+XphrnB phr_int done_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88 $ same as XphrnA
+XphrnC phr_int ph2_late VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88 $ same as XphrnA
+XphrpA phr_stack1 CLK VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ three in series
+XphrpB phr_stack2 done_n phr_stack1 VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ same as XphrpA
+XphrpC phr_int ph2_late phr_stack2 VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ same as XphrpA
+XphrbN PHRB phr_int VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 80 fF of PHRB load and the PHR driver gate
+XphrbP PHRB phr_int VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice the NMOS
+XphrN PHR PHRB VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=6.08 ps=6.08 $ 80 fF of PHR load
+XphrP PHR PHRB VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ twice the NMOS
+* CKC has its own driver, so the comparators see a clean edge.
+XckcN CKC PHRB VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 40 fF of CKC load
+XckcP CKC PHRB VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ twice the NMOS
 
 * RESET
-* Release on the falling CLK edge, so that the BS flip-flop clocked by PH1 sees no recovery hazard.
-Xsync CLK VDD RST_N VSS VSS VDD VDD rst_q sky130_fd_sc_hd__dfrtn_1
-Xrstinv rst_q VSS VSS VDD VDD RST sky130_fd_sc_hd__inv_2  $ 60 fF of RST load, not timing-critical
+* RST_N clears both latches at once. Its release is taken while CLK is low and PH1 has fallen,
+* and passed on while PH1 is high, so RST falls only after CKC has fallen and both comparators
+* are in precharge. The first latch opens on start, not on clk_n, because PH1 falls after CLK,
+* and a release that lands on its closing edge has the whole phi1 to settle.
+Xhold VDD VSS RST_N start start_n RST_N held held_n cutloss_latch
+Xrelease VDD VSS held PH1 PH1B RST_N released released_n cutloss_latch
+XrstN RST released VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 60 fF of RST load, not timing-critical
+XrstP RST released VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the NMOS
 
 .ends cutloss_clkgen

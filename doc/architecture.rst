@@ -42,8 +42,8 @@ Full scale (FS) is REFP - REFN = 0.125 VDD differential peak (225 mV at
 Phases
 ------
 
-Each 50 ns cycle has three phases made by cutloss_clkgen from CLK with kit
-standard cells.
+Each 50 ns cycle has three phases made by cutloss_clkgen from CLK with
+hand-sized gates.
 
 =====  =============================  =======  ==============================
 Phase  Timing                         Nominal  Action
@@ -65,6 +65,22 @@ open-circuit outputs do not drift apart. The shorts stay open in phi2, so
 they never overlap the turn-off of the bootstrapped switches. RST_N low holds RST high, precharges
 CIP and CIN to VICM, and clears both comparator latches. The phases keep
 running in RST.
+
+The phi2 pulse starts when PH1 has fallen after the CLK fall, and ends when a
+kit poly resistor has charged one MOS capacitor to the threshold of a single
+gate. The RC node is discharged in every phi1. The pulse therefore costs two
+switching edges a cycle, and its width follows the resistor, the capacitor
+and that threshold over the corners and the crossings of passives against
+transistors. It must stay within 3 ns to 10 ns at all of them.
+
+RST is asserted at once while RST_N is low. Its release is synchronised to
+CLK by a chain of hand-sized latches, each cleared by RST_N: RST_N is taken at
+a falling CLK edge, and RST falls after the next rising CLK edge, at the start
+of phi1. No phi2 transfer is under way then, and the comparators are in their
+precharge, so the first transfer after reset finds the precharge switches
+open. RST falls at the first rising CLK edge after a falling edge at which
+RST_N was high, between half a cycle and one and a half cycles after RST_N
+rises.
 
 Loop
 ----
@@ -110,6 +126,19 @@ capacitors at tt (CI run of commit dd6f548, extracted core). Ci is a pfet_01v8
 MOSCAP (gate = CIP or CIN, source, drain and n-well at VDD) in strong inversion at VICM, 7.5 pF a side. The comparator
 has a PMOS input pair for its 0.27 V input common mode. The phi2 switches
 are NMOS with their gates at VDD and pass easily at VICM.
+
+The regions of the MOSCAPs in each phase come from single-device AC runs of
+the kit models at tt (schematic), not from the modulator runs.
+
+============================  =============================  ======================  =====================  ======================
+MOSCAP                        Device                         phi1                    phi2                   phiR
+============================  =============================  ======================  =====================  ======================
+Cs, Cdac (110 fF near 0.9 V)  nfet_01v8, gate to the node,   strong inversion,       depletion and weak     strong inversion at
+                              S/D/B at VSS                   0.65 V to 0.97 V at tt  inversion at VICM,     VRS
+                                                                                     about 50 fF
+Ci (7.5 pF)                   pfet_01v8, gate to the node,   strong inversion at     strong inversion at    strong inversion at
+                              S/D/n-well at VDD              VICM, isolated          VICM                   VICM, isolated
+============================  =============================  ======================  =====================  ======================
 
 Gm cell
 -------
@@ -206,7 +235,7 @@ Blocks and ports
 ==============  =============================================================  ==================================================
 Cell            Ports                                                          Function
 ==============  =============================================================  ==================================================
-cutloss_clkgen  VDD VSS CLK RST_N PH1 PH1B PH2 PH2B PHR PHRB CKC RST           phases, kit standard cells
+cutloss_clkgen  VDD VSS CLK RST_N PH1 PH1B PH2 PH2B PHR PHRB CKC RST           phases with an RC-timed phi2, reset synchroniser
 cutloss_bootsw  VDD VSS PH PHB IN OUT                                          bootstrapped NMOS switch, four on PH1
 cutloss_gm      VDD VSS INP INN VSCM OUTP OUTN CMO CMI                         inverter Gm with PMOS degeneration biased
                                                                                by a replica loop (CMO joined to CMI one
@@ -221,6 +250,7 @@ cutloss_ref     VDD VSS RST VCM REFP REFN VSCM VICM VRS VBN                    d
 cutloss_comp    VDD VSS CKC PH1 RST INP INN Y YB BS                            StrongARM, NAND latch, BS retimed at PH1
 cutloss_cmcomp  VDD VSS CKC RST INP INN REF Y                                  common-mode StrongARM and latch
 cutloss_cm      VDD VSS PH1 RST EN CIP CIN VBN                                 switched sinks with swap flip-flop
+cutloss_latch   VDD VSS D EN ENB RN Q QB                                       static D latch with asynchronous clear
 cutloss_ih      (upper) core, switches, bootstrapped switches                  included, not listed
 cutloss_mod     VDD VSS INP INN CLK RST_N VCM BS                               top, included, not listed
 ==============  =============================================================  ==================================================
@@ -251,3 +281,10 @@ Changes from the architecture of the specification
 7. The Gm output shorts close in phiR only, Cs and Cdac are 110 fF, and VRS
    is taken from a higher divider tap (75/80 VDD) so that the Gm outputs stay
    inside their saturation window at every corner.
+8. The phase generator, the comparator latches and the common-mode swap logic
+   are hand-sized transistor gates and latches instead of kit standard cells,
+   with phi2 timed by one resistor and one MOS capacitor instead of a chain
+   of kit delay cells. RST is released at a rising CLK edge, one cycle later
+   than before, so that no transfer races the release. Each kit cell carried
+   several devices for what it did and no junction capacitance, and the delay
+   chain cost most of the simulator's time points.

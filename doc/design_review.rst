@@ -356,3 +356,61 @@ for the next change of the reset level.
      - minor
      - Not built, the reset level stays at the 75/80 follower
      - none
+
+Review of the RC-timed phase generator and hand-sized logic
+-----------------------------------------------------------
+
+The plan was changed so that phi2 is timed by one poly resistor and one MOS
+capacitor into a single gate, the phase generator and the decision-path
+logic are hand-sized gates and latches, and RST is released at the start of
+phi1 (Architecture, change 8). A reviewer who had no part in it read only the
+specification and the changed plan, worked the cases by hand and in small
+Python models of the RC node, and ran no simulation of the project. No case
+failed a row of the specification. The figures in the last column are from
+signoff sim of the clkgen and comparator benches on the schematic of the
+phase generator as built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 30 8 25 15
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - phi2 short at slow, low-supply corners
+     - A node charged from VSS through R onto an NMOS gate capacitor sees the capacitor in depletion for part of the ramp, so the pulse shortens at slow corners, to 3.3 ns to 3.6 ns with R 15 % to 20 % low
+     - medium
+     - The ramp is inverted. The node is precharged to VDD in phi1 and discharged through R, so the NMOS gate stays in inversion down past the detector threshold
+     - clkgen_phi2 and clkgen_phi2_max at the three corners and six crossings, 4.11 ns to 6.44 ns
+   * - RST released into an evaluating comparator
+     - RST and CKC both fall from the rising CLK edge, and if RST falls before the StrongARM outputs have precharged, the latch takes the last decision made in reset, one count in 256
+     - medium
+     - The last latch of the synchroniser opens on PH1, which rises only after PHR and CKC have fallen, so RST falls about 0.5 ns after the StrongARMs start their precharge
+     - comparator bench, precharged_ok (both StrongARM outputs below 0.05 VDD when RST falls) inside reset_ok, at the three corners
+   * - Release moves with the edge at which RST_N is sampled
+     - A bench that moves RST_N near the falling CLK edge releases RST half a cycle or a cycle and a half later depending on the corner, which shifts a fixed 256-cycle count
+     - medium
+     - Every bench moves RST_N at least 15 ns away from a falling CLK edge (modulator and block benches at 200.2 ns, comparator at 165 ns, clkgen at 215 ns), and the model starts from the transistor state at cycle 33, not from reset
+     - rst_release_ns printed by the clkgen bench at every corner (256.0 ns to 256.8 ns)
+   * - Non-overlap taken at PH1 and PH2 instead of the switch gates
+     - PH2D and PH2X come one gate behind PH2, so a gap tuned at PH2 leaves 0.1 ns to 0.2 ns at the DAC switches
+     - medium
+     - PHR waits for PH2 through two more inverters, and the gap is measured at PH2D and PH2X. The gates of the bootstrapped switches are not measured
+     - clkgen_steering, 0.35 ns at worst over the three corners and six crossings
+   * - Runt PH2 from a supply step at the threshold
+     - The node crosses the detector threshold at about 0.1 V/ns, so a 40 mV supply bounce can cross it twice and send a runt PH2 into phiR
+     - medium
+     - Once the detector output rises, a device across the resistor pulls the node down, so the crossing is regenerative
+     - not run: no bench steps the supply across the crossing
+   * - Discharge path and power of the timer
+     - A resistor held at VDD through phi1 would draw 11 uA to 18 uA
+     - low
+     - The node is precharged by a PMOS in phi1 with no static path, and the capacitor is about 105 fF, which costs about 7 uW at tt
+     - clkgen_power_uw, 47.5 uW at tt against 50.4 uW for the kit-cell generator
+   * - State elements without a clear
+     - A latch with no clear can start at its metastable point
+     - low
+     - Every latch and flip-flop of the phase generator, comparators and sinks is cleared by RST_N or RST
+     - comparator bench reset_ok at the three corners

@@ -169,6 +169,115 @@ maximum step and Gear integration. It now uses the KLU solver, trapezoidal
 integration, reltol of 2e-3 and a 2 ns maximum step outside the evaluation
 windows.
 
+On the cells of commit ec4a10c a run still cost 21.6 to 28.1 minutes of CPU in
+CI, so we accounted for it with ``make cpu-profile``. That target runs
+modulator_dc cut to 40 cycles at tt, x = 0.25, extracted core, as CI runs it,
+and then runs the same composed deck twice more with ngspice's own counters
+(``rusage``): once with the phases saved, and once stopped at every boundary
+of three windows, so that the counters can be split. The windows are the
+comparator evaluations under the step pacer (the pacer source high), the phase
+edges (0.5 ns before to 1.5 ns after each crossing of PH1, PH2 and PHR) and the
+rest of the cycle. The figures below are per cycle over the 36.4 cycles after
+reset, with the input pair and tail of cutloss_comp changed in the composed
+netlist for the two older pairs (one run each, on this machine with three runs
+at once).
+
+==================  ======  ==========  ========  ============  ========  ===========
+Comparator pair     Window  Width (ns)  Points    Iterations    CPU (s)   ms per
+                                                                          iteration
+==================  ======  ==========  ========  ============  ========  ===========
+16/2 um, tail 8     pacer   0.90        107.6     388           1.02      2.64
+                    edges   6.52        200.7     932           2.48      2.66
+                    rest    42.56       185.9     836           2.23      2.66
+8/1 um, tail 4      pacer   0.64        78.6      301           0.83      2.75
+                    edges   6.77        205.5     948           2.48      2.62
+                    rest    42.56       185.1     832           2.17      2.60
+2/0.3 um, tail 2    pacer   0.44        50.8      191           0.52      2.74
+                    edges   6.97        205.1     945           2.48      2.63
+                    rest    42.56       185.2     833           2.14      2.57
+==================  ======  ==========  ========  ============  ========  ===========
+
+The whole 41.4-cycle runs took 239 s, 228 s and 213 s, so the large pair costs
+only 12 % over the old one here. The doubling seen between the CI runs of
+commits bf235ab and c89768f came mostly from the machine, because the same
+cells took 840 s to 964 s for 288 cycles in a later CI run of commit ec4a10c.
+The points counted here include the rejected ones (about a quarter).
+
+Every window costs the same per iteration, 2.6 ms, because 78 % of the time is
+the loading of the device models (matrix load 167 s of 213 s), and the matrix
+has 3299 equations. The modulator holds 574 MOSFET instances, 386 of them in kit
+standard cells:
+
+==========================  ===============  =========  ==============
+Instance                    Cell             MOSFETs    in kit cells
+==========================  ===============  =========  ==============
+xdut.xphases                cutloss_clkgen   248        248
+xdut.xlevels                cutloss_ref      16         2
+xdut.xih.xcore              cutloss_ih_core  84         0
+xdut.xih.xsample_p, _n      cutloss_bootsw   2 x 10     0
+xdut.xih.xdac_p, _n         cutloss_bootsw   2 x 10     0
+xdut.xih.xswitches          cutloss_ih_sw    20         0
+xdut.xih.xcmcomp            cutloss_cmcomp   35         22
+xdut.xih.xsinks             cutloss_cm       58         52
+xdut.xcomp                  cutloss_comp     61         50
+xdut.xsteer                 cutloss_dac      12         12
+==========================  ===============  =========  ==============
+
+A histogram of the accepted time points over the cycle shows where the steps
+go. Outside the phase edges the step is about 2 ns (0.5 points a nanosecond),
+but for 5 ns after each CLK edge there are about 14 points a nanosecond while
+the phi2 delay line of 14 dlygate4sd3 cells ripples, forward after the fall
+and back after the rise. That is about 140 of the 186 points of the rest
+window and most of the edge window. The phase generator is therefore the
+largest item twice: 43 % of the device evaluations, and most of the time
+points.
+
+RC timer held at its threshold
+------------------------------
+
+The first cut of the hand-sized phase generator had a lock device from the
+timing node to VSS, gated by the detector output, so that a supply step could
+not end phi2 twice. In phi1 the precharge PMOS then fought the lock, the node
+stopped at 0.69 V with the detector still high, and no PH2 came out (clkgen
+bench at tt, signoff sim). The lock now ends on the start switch, so it acts
+only while start is high and never against the precharge.
+
+Reset released on the falling edge of PH1
+-----------------------------------------
+
+The first reset synchroniser opened its middle latch on clk_n and its last
+latch on PH1. PH1 falls about 0.4 ns after CLK, so for that time both latches
+were open, and RST fell at the CLK fall (230.5 ns in the clkgen bench at tt)
+instead of after the next PH1 rise. The middle latch now opens on start, which
+rises only after PH1 has fallen, and RST falls at 256.0 ns.
+
+Steered pulses against PHR with the hand-sized gates
+----------------------------------------------------
+
+With PHR enabled by PH2 itself, the steered pulses PH2D and PH2X, one gate
+behind PH2, fell only 0.255 ns before PHR rose at tt and 0.277 ns at ff_hot
+(clkgen_steering, at least 0.3 ns). PHR now waits for PH2 through two more
+inverters, the first with a long weak pull-up, and the gap is 0.35 ns at worst
+over the three corners and six crossings.
+
+Common mode against the comparator kick
+---------------------------------------
+
+With the hand-sized phase generator, ``make reference`` (scratch run of its
+signoff sim command, extracted core) agreed at tt and ss_cold but not at
+ff_hot, where the CI deck and the 20 ps run parted in cycle 21 by 2.9 mV of
+common mode. Inside each evaluation the common mode of Ci moves by about 4 mV
+to 8 mV at ff_hot, pushed by the gates of the decision comparator's 16/2 um
+pair, while the common-mode comparator is deciding, so a decision near the
+target follows how each deck resolves that kick. An 8/1 um pair, with a
+quarter of the gate area, made it worse: in the CI deck the sinks stayed on
+from cycle 21 and the common mode ran 15 mV a cycle below its target, while
+the 20 ps run held it (both at ff_hot, x = 0.25). The change was dropped, and
+reference_rerun stays on the pending list. Note that the same deck with a
+different list of saved vectors takes other time steps and gives another
+common-mode trajectory at ff_hot, so debugging runs must keep the saves of
+the deck they are compared with.
+
 Charge-transfer THD
 -------------------
 

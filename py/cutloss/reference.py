@@ -16,8 +16,8 @@ DIFFERENTIAL_MV = 0.2
 COMMON_MV = 2.0
 MIN_CYCLES = 34
 
-# The supply ramps in the first cycle and RST holds both latches for four, so the
-# integrator is compared from the fifth cycle on.
+# The supply ramps in the first cycle and RST holds both latches until the start of the
+# sixth, so the integrator is compared from the evaluation in that cycle on.
 FIRST_EVALUATION = 5
 
 BENCH = "modulator_cut"
