@@ -67,20 +67,19 @@ CIP and CIN to VICM, and clears both comparator latches. The phases keep
 running in RST.
 
 The phi2 pulse starts when PH1 has fallen after the CLK fall, and ends when a
-kit poly resistor has charged one MOS capacitor to the threshold of a single
-gate. The RC node is discharged in every phi1. The pulse therefore costs two
+kit poly resistor has discharged one MOS capacitor to the threshold of a single
+gate. The RC node is precharged to VDD in every phi1. The pulse therefore costs two
 switching edges a cycle, and its width follows the resistor, the capacitor
 and that threshold over the corners and the crossings of passives against
 transistors. It must stay within 3 ns to 10 ns at all of them.
 
 RST is asserted at once while RST_N is low. Its release is synchronised to
-CLK by a chain of hand-sized latches, each cleared by RST_N: RST_N is taken at
-a falling CLK edge, and RST falls after the next rising CLK edge, at the start
-of phi1. No phi2 transfer is under way then, and the comparators are in their
+CLK by two hand-sized latches, each cleared by RST_N. The first is open while
+CLK is low and PH1 has fallen, the second while PH1 is high, so RST falls at
+the start of phi1. No phi2 transfer is under way then, and the comparators are in their
 precharge, so the first transfer after reset finds the precharge switches
-open. RST falls at the first rising CLK edge after a falling edge at which
-RST_N was high, between half a cycle and one and a half cycles after RST_N
-rises.
+open. RST falls at the PH1 rise that ends the first CLK-low phase in which
+RST_N is high, between about 1 ns and one cycle after RST_N rises.
 
 Loop
 ----

@@ -42,6 +42,27 @@ fast-corner threshold. It is on the pending list already.
 The clkgen and comparator figures are the same at ss_cold and ss_lowrc, and at
 ff_hot and ff_highrc, because those blocks hold no kit resistor or capacitor.
 
+The hand-sized phase generator, whose phi2 is timed by a kit poly resistor
+and a MOS capacitor, was run alone in its clkgen bench at the three corners and
+the six crossings (signoff sim of signoff/cutloss.toml and of
+crossings/cutloss_crossings.toml, schematic, in a scratch tree holding the
+committed cell). Its phi2 now moves with the resistor corner:
+
+===============  ===============  ======  =======  ======  =========  ==========  =========  =======  ========  =========
+Figure           Limit            tt      ss_cold  ff_hot  ss_hot_lv  ff_cold_hv  ff_hot_lv  tt_cold  ss_lowrc  ff_highrc
+===============  ===============  ======  =======  ======  =========  ==========  =========  =======  ========  =========
+phi1_ns          at least 22 ns   24.48   24.22    24.60   24.26      24.62       24.47      24.48    24.23     24.60
+phi2_ns          3 ns to 10 ns    4.919   6.443    4.159   5.295      4.360       4.105      5.104    4.941     5.491
+phir_ns          at least 13 ns   18.98   16.87    20.03   18.14      19.83       19.80      18.78    18.36     18.69
+nonoverlap_ns    at least 0.3 ns  0.501   0.747    0.373   0.706      0.370       0.489      0.503    0.747     0.372
+steer_gap_ns     at least 0.3 ns  0.474   0.713    0.362   0.661      0.346       0.490      0.474    0.713     0.363
+clkgen_power_uw                   47.5    37.0     66.4    38.4       59.0        41.1       46.6     37.0      67.7
+===============  ===============  ======  =======  ======  =========  ==========  =========  =======  ========  =========
+
+The crossing figures were taken with a reset synchroniser of three latches,
+one more than the committed cell, which does not touch the phases. The
+corner figures are from the committed cell.
+
 The whole modulator
 -------------------
 

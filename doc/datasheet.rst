@@ -51,18 +51,19 @@ ports CLK RST_N BS WORD VALID.
 Timing
 ------
 
-========================================  ================  ==============
-Quantity                                  Value             Source
-========================================  ================  ==============
-phi1 (sampling), shortest                 at least 22 ns    clkgen rows
-phi2 (transfer)                           3 ns to 10 ns     clkgen rows
-phiR (reset and comparator clock)         at least 13 ns    clkgen rows
-gaps between the phases                   at least 0.3 ns   clkgen rows
-decision to BS                            one cycle         BS is retimed at the next phi1
-reset to first valid decision             four cycles       RST_N low, Ci precharged to VICM
-decimator group delay                     128 cycles        6.4 us
-first decimator word                      128th CLK edge    after the release of RST_N
-========================================  ================  ==============
+=================================  =================  ======================================
+Quantity                           Value              Source
+=================================  =================  ======================================
+phi1 (sampling), shortest          at least 22 ns     clkgen rows
+phi2 (transfer)                    3 ns to 10 ns      clkgen rows
+phiR (reset and comparator clock)  at least 13 ns     clkgen rows
+gaps between the phases            at least 0.3 ns    clkgen rows
+decision to BS                     one cycle          BS is retimed at the next phi1
+RST release after RST_N rises      1 ns to one cycle  at the PH1 rise after a CLK low
+reset to first valid decision      four cycles        RST_N low, Ci precharged to VICM
+decimator group delay              128 cycles         6.4 us
+first decimator word               128th CLK edge     after the release of RST_N
+=================================  =================  ======================================
 
 BS changes on the rise of phi1, a few nanoseconds after the rise of CLK, and is
 stable at the falling CLK edge, where the benches and the decimator read it.

@@ -392,8 +392,8 @@ phase generator as built.
    * - Release moves with the edge at which RST_N is sampled
      - A bench that moves RST_N near the falling CLK edge releases RST half a cycle or a cycle and a half later depending on the corner, which shifts a fixed 256-cycle count
      - medium
-     - Every bench moves RST_N at least 15 ns away from a falling CLK edge (modulator and block benches at 200.2 ns, comparator at 165 ns, clkgen at 215 ns), and the model starts from the transistor state at cycle 33, not from reset
-     - rst_release_ns printed by the clkgen bench at every corner (256.0 ns to 256.8 ns)
+     - The model starts from the transistor state at cycle 33, not from reset. The clkgen and comparator benches raise RST_N in CLK high, 15 ns before the edge that opens the first latch. The modulator and the other block benches raise it at 200.2 ns, 0.8 ns before the CLK rise that closes the first latch, and RST then falls at 202.2 ns to 202.5 ns at the three corners (scratch run of the cell with the modulator's clock and reset), so their four reset cycles hang on about 1 ns of set-up. Not fixed yet (clkgen_review)
+     - rst_release_ns printed by the clkgen bench at every corner (256.0 ns to 256.8 ns); the modulator's release is not printed by any bench
    * - Non-overlap taken at PH1 and PH2 instead of the switch gates
      - PH2D and PH2X come one gate behind PH2, so a gap tuned at PH2 leaves 0.1 ns to 0.2 ns at the DAC switches
      - medium
@@ -414,3 +414,43 @@ phase generator as built.
      - low
      - Every latch and flip-flop of the phase generator, comparators and sinks is cleared by RST_N or RST
      - comparator bench reset_ok at the three corners
+
+Review of the built phase generator
+-----------------------------------
+
+A second reviewer who had no part in the change read the specification, the
+plan and the committed cutloss_clkgen with its latch and benches, and ran
+eleven scratch simulations of the cell (clkgen bench at tt, ss_cold and
+ff_hot, and decks that load the cell with the cells it really drives). Its
+findings are not fixed in this change, because they came after the CI run of
+the change had started. They are on the pending list (clkgen_review).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 30 8 25 15
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - Gaps shrink with the real loads
+     - The clkgen bench loads PH1 with 100 fF, PH2 with 60 fF, PHR with 80 fF and CKC with 40 fF, two to four times the gates the cell really drives. With those gates and 2 fF to 10 fF of wire, the edges are sharper and the interlock inverters, which sense the same nets, give less delay. At ff_hot the gaps were PH1 to PH2 0.260 ns, PH2 to PHR 0.289 ns, PHR to PH1 0.270 ns and PH2X to PHR 0.218 ns, and at ff, 1.98 V, -20 C 0.261, 0.277, 0.260 and 0.207 ns, against 0.3 ns
+     - high
+     - Not fixed yet. Take the PHR interlock from PH2D and PH2X, lengthen the three interlock delays, and load the clkgen bench with the next-stage cells
+     - none yet, clkgen_review on the pending list
+   * - CLK duty cycle
+     - phi1 and phiR follow CLK high and CLK low. At ss_cold a 40 % duty gives phi1 = 19.2 ns and a 60 % duty gives phiR = 11.9 ns, and both rows hold only from 45.6 % to 57.7 %. With a 7.5 ns CLK low, PHR never rises and PH1 rises 0.033 ns after PH2D falls
+     - medium
+     - Not fixed yet. The datasheet asks for a 50 % duty cycle. The clock window is to be stated and PH1 interlocked with the delayed PH2 as well
+     - none yet
+   * - Reset release against the plan's text
+     - The first latch is open for all of CLK low, so RST_N crossing at 105.000 ns at tt released RST at 106.275 ns, and at 105.050 ns at 156.275 ns. The plan said 0.5 to 1.5 cycles
+     - low
+     - The plan and the datasheet now say that RST falls at the PH1 rise that ends the first CLK-low phase in which RST_N is high, between about 1 ns and one cycle after RST_N rises. A sweep of the release found the latch settling in under 0.1 ns and no runt on RST
+     - reviewer's sweep only, no bench yet
+   * - Junction perimeters and wire loads
+     - XclknP (w = 1.3 um) has pd = 2.9 um instead of 3.18 um, XphrN (w = 2.5 um) pd = 6.08 um instead of 5.58 um, and the cell has no wire loads. 3 fF on the timer node would lengthen phi2 by about 3 % (estimate)
+     - low
+     - Not fixed yet, with the first finding
+     - none yet

@@ -232,6 +232,32 @@ window and most of the edge window. The phase generator is therefore the
 largest item twice: 43 % of the device evaluations, and most of the time
 points.
 
+The phase generator is now hand-sized, with phi2 timed by one resistor and one
+MOS capacitor and a reset synchroniser of two latches (404 MOSFETs in the
+modulator, none of the 248 kit-cell devices of the old generator). ``make
+cpu-profile`` on the committed cells, with the 16/2 um pair, gave per cycle:
+
+======  ==========  ========  ============
+Window  Width (ns)  Points    Iterations
+======  ==========  ========  ============
+pacer   0.89        107.9     384
+edges   6.12        195.3     796
+rest    42.97       43.2      129
+======  ==========  ========  ============
+
+That is 1309 iterations a cycle against 2156 before, and 346 points against
+494. The CPU of an iteration depends on what else the machine runs: the same
+deck with one latch more took 88 s of analysis time (1.58 ms an iteration)
+with two other simulations on the machine, and 380 s (5.35 ms an iteration)
+while a CI run kept all eight cores busy. The comparator evaluations and the
+phase edges now take about 300 of the 346 points. A whole modulator_dc run at
+tt, x = 0.25, took 824 s for the 288 transistor cycles and 193 s for the block
+runs of the model before those were shortened (scratch signoff sim, two to
+four other simulations on the machine), so the 8-minute budget is not met yet.
+The block runs now use 3.1 us of closed loop in model_blocks (45 fitted
+transfers, q1 and q_dac within 0.1 % of the 3.46 us record at tt) and 2.56 us
+in model_loss (c1 0.97423 against 0.97419 from the 4.06 us record, tt).
+
 RC timer held at its threshold
 ------------------------------
 
@@ -510,3 +536,27 @@ applied, and the fault check of the CI run of commit c89768f could not plant
 it. The patch now swaps the gates of the 16/2 um pair. A planted fault has to
 be regenerated with every change to the lines it touches.
 
+
+Earlier CI runs
+---------------
+
+- Commit c89768f (larger comparator pair): 85.7 minutes of wall time and 595
+  minutes of CPU in a clean clone with an empty HOME, SIGNOFF FAIL for
+  cutloss. The spec check was open with only ih_psrr_mismatch and
+  technique_gain failing, and two of the three planted faults were caught,
+  but the planted comparator fault's patch still held the old input pair and
+  did not apply (Fault patch against a changed cell). .ci/run stops at the
+  first configuration that fails, so cutloss_core.toml was not run. One
+  modulator run took 21.6 to 28.1 minutes of CPU with eight at once, against
+  12 to 14.5 minutes before the pair was enlarged (commit bf235ab).
+- Commit 73ae277: ``signoff run signoff/cutloss.toml --only faults`` in a
+  clean clone applied the regenerated patch, and the patched comparator bench
+  gave no comparator_delay value at any corner. Its verdict was not waited for.
+- Commit ec4a10c: 67.6 minutes of wall time and 382 minutes of CPU, SIGNOFF OPEN
+  for cutloss with only ih_psrr_mismatch and technique_gain failing and the
+  three planted faults caught, SIGNOFF PASS for cutloss_core. The transistor
+  part of one modulator run took 840 s to 964 s and its block runs 180 s to
+  230 s.
+- Commit 83c8c41: 48.4 minutes of wall time, cutloss_core signed off (zero DRC
+  errors, LVS match, core_cm_stability 78.0, 79.5 and 77.6 deg, the planted
+  layout fault caught, cutloss_ih_core.area_um2 = 6709.7).
