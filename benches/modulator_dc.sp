@@ -27,22 +27,22 @@ Cinp INP 0 1p
 Cinn INN 0 1p
 
 * TIME STEP
-* The kit cells have no junction capacitance, so the default truncation tolerance steps over
-* the delay line of the phase generator and the PH2 width comes out 30 % off at the corners.
-* trtol=1 holds it within 3 % of a 20 ps run.
+* Any XSPICE device forces trtol to 1, which the kit cells without junction capacitance need.
 .options trtol=1
 
 * STEP PACER
-* From the CKC rise until both StrongARMs are 0.1 VDD apart, the vertices of a 16 GHz
-* triangle are breakpoints that the step has to land on, so each evaluation is taken in steps
-* of 31 ps after the first at every corner. The window follows CKC, which moves by 1.7 ns over
-* the corners. With 140 ps steps the comparator decided 5.5 mV with the wrong sign at ff_hot,
-* and with 60 ps steps 0.66 mV.
-Bpacewindow PACEWINDOW 0 V = (v(clk) < {0.5*vdd} && v(xdut.ckc) > {0.5*vdd} &&
-+ (abs(v(xdut.xcomp.up) - v(xdut.xcomp.down)) < {0.1*vdd} ||
-+ abs(v(xdut.xih.xcmcomp.up) - v(xdut.xih.xcmcomp.down)) < {0.1*vdd})) ? 1 : 0
+* The vertices of a triangle source are breakpoints that the step has to land on. Over the last
+* part of phi2 (timing node below 0.6 VDD) the triangle runs at 4 GHz, so no single step can
+* hold the PH2 fall and the CKC rise together. From the PH2 fall until both StrongARMs are
+* 0.1 VDD apart it runs at 16 GHz, so each evaluation, and the CKC rise before it, is taken in
+* steps of at most 31 ps. With the window opened by CKC itself, a 0.35 ns step held both
+* edges at ff_hot and the common-mode comparator decided about 14 mV with the wrong sign.
+Bpacewindow PACEWINDOW 0 V = (v(clk) < {0.5*vdd} && v(xdut.ph1) < {0.5*vdd} && v(xdut.xphases.timer) < {0.6*vdd}) ?
++ ((v(xdut.ph2) > {0.5*vdd}) ? 0.5 :
++ ((abs(v(xdut.xcomp.up) - v(xdut.xcomp.down)) < {0.1*vdd} ||
++ abs(v(xdut.xih.xcmcomp.up) - v(xdut.xih.xcmcomp.down)) < {0.1*vdd}) ? 1 : 0)) : 0
 Apacer PACEWINDOW PACE pacer
-.model pacer triangle(cntl_array=[0 1] freq_array=[1e6 16e9] out_low=0 out_high=1m duty_cycle=0.5)
+.model pacer triangle(cntl_array=[0 0.5 1] freq_array=[1e6 4e9 16e9] out_low=0 out_high=1m duty_cycle=0.5)
 Rpace PACE 0 1meg  $ load of the pacer alone, no path to the circuit
 
 Xdut VDD 0 INP INN CLK RST_N VCM BS cutloss_mod

@@ -280,10 +280,11 @@ Changes from the architecture of the specification
 7. The Gm output shorts close in phiR only, Cs and Cdac are 110 fF, and VRS
    is taken from a higher divider tap (75/80 VDD) so that the Gm outputs stay
    inside their saturation window at every corner.
-8. The phase generator, the comparator latches and the common-mode swap logic
-   are hand-sized transistor gates and latches instead of kit standard cells,
-   with phi2 timed by one resistor and one MOS capacitor instead of a chain
-   of kit delay cells. RST is released at a rising CLK edge, one cycle later
-   than before, so that no transfer races the release. Each kit cell carried
-   several devices for what it did and no junction capacitance, and the delay
-   chain cost most of the simulator's time points.
+8. The phase generator is built from hand-sized transistor gates and latches
+   instead of kit standard cells, with phi2 timed by one resistor and one MOS
+   capacitor instead of a chain of kit delay cells. RST_N is taken at the CLK
+   rise and RST is released at the PH1 rise that follows, so that no transfer
+   races the release. Each kit cell carried several devices for what it did
+   and no junction capacitance, and the delay chain cost most of the
+   simulator's time points. The comparators, the common-mode swap logic and
+   the DAC steering still use kit cells.

@@ -37,7 +37,7 @@ Port        Direction  Function
 VDD, VSS    supply     1.62 V to 1.98 V
 INP, INN    in         differential input about VCM, full scale 0.125 VDD peak
 VCM         out        input common mode, 0.45 VDD from the divider
-CLK         in         20 MHz clock, 50 % duty
+CLK         in         20 MHz clock, 50 % duty (46 % to 57 %)
 RST_N       in         active-low reset, at least four CLK cycles
 BS          out        bitstream, retimed on the rise of phi1
 WORD[14:0]  out        decimator word, 0 to 16384, density = 2 WORD / 16384 - 1
@@ -200,6 +200,5 @@ signoff/pending lists what is unmet, with its best figure: the supply
 rejection over the mismatch run, technique_gain at ff_hot, the offset over
 mismatch (sigma 0.039 FS against 0.01 FS, make offset) and the comparator's
 share of it (2.1 mV one sigma against 1.6 mV, make comparator-offset), the
-crossings on the present cells, the core area, VRS tracking, the CPU budget of one
-modulator run, the fine-step reference on the present cells and the reset
-release race.
+crossings on the present cells, the core area, VRS tracking, the gaps of the
+phase generator with its real loads and the CPU budget of one modulator run.

@@ -422,8 +422,11 @@ A second reviewer who had no part in the change read the specification, the
 plan and the committed cutloss_clkgen with its latch and benches, and ran
 eleven scratch simulations of the cell (clkgen bench at tt, ss_cold and
 ff_hot, and decks that load the cell with the cells it really drives). Its
-findings are not fixed in this change, because they came after the CI run of
-the change had started. They are on the pending list (clkgen_review).
+findings are not fixed. A cell rebuilt around them held every gap but failed
+ih_thd at ss_cold and was not taken (Design failures, phase generator rebuilt
+for its real loads). They are on the pending list (clkgen_review), and the
+clkgen bench now loads the phases with the cells they drive, so the first
+finding shows as the unmet rows clkgen_nonoverlap and clkgen_steering.
 
 .. list-table::
    :header-rows: 1
@@ -454,3 +457,37 @@ the change had started. They are on the pending list (clkgen_review).
      - low
      - Not fixed yet, with the first finding
      - none yet
+
+Review of the rebuilt phase generator
+-------------------------------------
+
+The phase generator rebuilt for its real loads (two reset latches on PH2 and
+PH1, slow NOR interlocks) was read by a reviewer who had no part in it,
+against the specification and the plan, with signoff sim of the clkgen bench
+at the three corners and the six crossings and scratch decks of the cell
+(slow and short CLK, duty ends, RST_N released at nine points of the cycle,
+a slow RST_N, the modulator deck with its step pacer at ff_hot against a
+25 ps run of 12 cycles). No full modulator run and no signoff run was made.
+The cell was not taken, because it failed ih_thd at ss_cold, but both
+findings also hold for the committed design.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 30 8 25 15
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - CLK duty window not stated
+     - phi1 and phiR follow CLK high and CLK low one for one. At ss_cold a 45 % duty gave phi1 = 21.07 ns and a 55 % duty phiR = 12.94 ns, so a clock sold as 45/55 % breaks a row
+     - medium
+     - The datasheet now gives the window with the CLK port (46 % to 57 % for the committed cell, from the earlier review). Rows at both duty ends are not added yet
+     - none, clkgen_review on the pending list
+   * - No wire loads on the phase nets in the modulator
+     - cutloss_mod and cutloss_ih carry no wire capacitance on any phase net, while the clkgen bench adds 3 fF to 8 fF a net and two steering gates on PH2 where the modulator has one. At ff_hot the modulator deck gave gaps 0.02 ns to 0.03 ns smaller than the bench
+     - low
+     - Not fixed yet. The estimated wire loads belong in cutloss_mod and cutloss_ih, and the bench should drive PH2D and PH2X from one cutloss_dac
+     - none, clkgen_review on the pending list
+

@@ -286,6 +286,54 @@ behind PH2, fell only 0.255 ns before PHR rose at tt and 0.277 ns at ff_hot
 inverters, the first with a long weak pull-up, and the gap is 0.35 ns at worst
 over the three corners and six crossings.
 
+Phase generator rebuilt for its real loads
+------------------------------------------
+
+The clkgen bench loaded the phases with 40 fF to 100 fF of capacitance, two to
+four times the gates that the cell drives in the modulator. With the real gates
+the edges are sharper, the interlocks that sense the same nets give less
+delay, and at ff_hot the gaps fall below 0.3 ns (Design review, review of the
+built phase generator). The bench now instantiates the cells that the phases
+drive, and with it the committed cell gives 0.258 ns of non-overlap and
+0.201 ns of steering gap at ff_hot (signoff sim of the clkgen bench), so
+clkgen_nonoverlap and clkgen_steering are on the pending list.
+
+A cell rebuilt around longer interlocks (PH1 behind a slow NOR of PH2 and PHR,
+PHR behind a slow NOR of CLK, the timer output and PH2, 256 kOhm and 17 fF in
+the timer) held every gap at the three corners and six crossings, the smallest
+0.554 ns, and drew 14.4 uW at tt against 23.7 uW. It was not taken:
+
+- Its first reset latch, open while PH2 is high, lost its state when a 1 ns
+  step of the ih_loss bench held the timed fall of PH2, and RST was asserted
+  again for one cycle every few hundred nanoseconds, so ih_loss gave no
+  figure. Latches on PH1, the phi2 start and PH1, whose edges all follow CLK
+  edges, removed that.
+- ih_thd then gave -53.7 dBc at tt, -39.2 dBc at ss_cold and -50.5 dBc at
+  ff_hot, against -55.7, -56.6 and -54.2 dBc with the committed cell (signoff
+  sim, schematic of the phases, extracted core). Shorter pull-ups in the PH1
+  interlock (l = 0.3 um and 0.2 um against 0.45 um) gave -50.0 and -49.8 dBc
+  at ss_cold but -49.9 and -50.2 dBc at ff_hot. The cause was not found.
+- In the modulator deck the common mode of Ci drifted about 0.15 mV a cycle
+  from the 20 ps run at tt with reltol 2e-3 (runs parted in cycle 19 at tt,
+  10 at ss_cold, 14 at ff_hot). reltol 1e-3 agreed at all three corners with
+  the two-latch cell, for 34 %, 24 % and 9 % more points at tt, ss_cold and
+  ff_hot, but the three-latch cell parted again at tt (2.015 mV in cycle 28)
+  and ss_cold. The drift follows reltol, and we take it to be the Newton
+  tolerance at the integrating nodes (0.54 mV at 0.27 V with reltol 2e-3),
+  which the charge of 7.5 pF carries from step to step. That was not shown
+  further.
+
+Three failures were met while building it, in signoff sim runs of the clkgen
+bench. With PHR ended only through the recharge of the timing node, PH1 rose
+about 2 ns after CLK and phi1 was 22.9 ns at ss_cold, until PHR also ended on
+CLK. PH1B carries about 55 fF, mostly the long gates in the bootstrapped
+switches, not the 25 fF first assumed, and its rising edge took 0.82 ns at
+ss_cold. The power of the cell first included the next stages on the same
+supply, which now have a supply of their own in the bench. A scratch run at
+ss_cold with a CLK high time of 26.35 ns stopped with "timestep too small" at
+the second CLK fall, with and without KLU and with Gear integration, while
+26.3 ns and 27.2 ns ran, a fault of the simulator at that breakpoint.
+
 Common mode against the comparator kick
 ---------------------------------------
 
@@ -298,11 +346,57 @@ pair, while the common-mode comparator is deciding, so a decision near the
 target follows how each deck resolves that kick. An 8/1 um pair, with a
 quarter of the gate area, made it worse: in the CI deck the sinks stayed on
 from cycle 21 and the common mode ran 15 mV a cycle below its target, while
-the 20 ps run held it (both at ff_hot, x = 0.25). The change was dropped, and
-reference_rerun stays on the pending list. Note that the same deck with a
+the 20 ps run held it (both at ff_hot, x = 0.25). The change was dropped. Note that the same deck with a
 different list of saved vectors takes other time steps and gives another
 common-mode trajectory at ff_hot, so debugging runs must keep the saves of
 the deck they are compared with.
+
+The kick was not the cause. A debug run of the same deck at ff_hot with the
+phases and both StrongARMs saved showed one step of 0.35 ns, from 480.13 ns,
+that held the end of PH2 and the rise of CKC together. PH2 came out 3.59 ns
+against 4.1 ns in the other cycles, and the common-mode comparator, started in
+the middle of that step, decided low on about 15 mV above VICM. The fix is in
+the next section.
+
+Step over the end of phi2
+-------------------------
+
+While PH2 is high nothing in the circuit moves fast, so the step grows to about
+1 ns, and the RC timing node trips inside a step. The pacer window opened only
+at the CKC rise, after that step. Each fix below was run as ``make reference``
+runs it (40 cycles at x = 0.25, extracted core, scratch trees, the 20 ps runs
+shared), on the phase generator of commit b5b229b:
+
+======================================================  ====================  ==========================
+Pacer                                                   Points at tt          Agreement with 20 ps
+======================================================  ====================  ==========================
+from the CKC rise (commit b5b229b)                      10311                 tt, ss_cold; ff_hot parts in cycle 21
+from the PH2 fall                                       11980                 tt, ss_cold; ff_hot parts in cycle 20
+whole of phi2 at 4 GHz, then from the PH2 fall          14951                 all three
+whole of phi2 at 2 GHz, then from the PH2 fall          13951                 all three
+timing node below 0.6 VDD at 4 GHz, then PH2 fall       11696                 all three
+======================================================  ====================  ==========================
+
+The deck keeps the last one. The timing node falls from VDD while PH2 is high
+and stays low until the next phi1, so it also keeps the pacer off in the
+short gap before PH2 rises.
+
+Looser truncation tolerance
+---------------------------
+
+Any XSPICE device sets trtol to 1, and ``set xtrtol`` raises it again only if
+trtol is above 1 when the analysis starts, so an earlier ``set xtrtol=0.5``
+beside ``.options trtol=1`` changed nothing. With the default trtol of 7 and
+``set xtrtol=7`` a 40-cycle run at tt took half the points (5056 against
+10311) and 35 % fewer Newton iterations, but the common-mode path failed. In a
+debug run at ff_hot (with hand-sized decision cells, a variant not kept) a
+1.5 ns step over the CKC rise left both outputs of the common-mode StrongARM at
+0.87 V, where the trapezoidal step held them, and the sink was not enabled on
+46 mV. xtrtol of 7, 3 and 2 parted from the 20 ps run within the first six to
+eleven cycles at tt and ss_cold. With the paced deck above, xtrtol = 3 cut the
+points at tt from 11696 to 7576 and agreed at tt, but the common mode drifted
+2 mV to 4 mV from the 20 ps run at ss_cold and ff_hot within 24 and 13 cycles.
+The deck stays at trtol 1.
 
 Charge-transfer THD
 -------------------
@@ -540,6 +634,10 @@ be regenerated with every change to the lines it touches.
 Earlier CI runs
 ---------------
 
+- Commit a68196f (hand-sized phase generator): the first eight modulator runs
+  hit the bench's 40-minute time-out while other simulations shared the
+  machine, and the run was stopped after 41 minutes. The run of commit
+  b5b229b was cut off when the machine was shut down, and gave no verdict.
 - Commit c89768f (larger comparator pair): 85.7 minutes of wall time and 595
   minutes of CPU in a clean clone with an empty HOME, SIGNOFF FAIL for
   cutloss. The spec check was open with only ih_psrr_mismatch and

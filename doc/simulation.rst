@@ -57,9 +57,13 @@ comparator
     both StrongARM outputs have precharged when RST falls.
 
 clkgen
-    cutloss_clkgen with estimated phase loads, and cutloss_dac for each
-    decision. Prints phi1_ns, phi2_ns, phi2_max_ns, phir_ns, nonoverlap_ns,
-    steer_gap_ns, rst_release_ns and clkgen_power_uw.
+    cutloss_clkgen loaded by the cells that the phases drive in the modulator
+    (four bootstrapped switches, cutloss_ih_sw, both comparators, the sinks,
+    one cutloss_dac for each decision and the reset gates of cutloss_ref) on a
+    supply of their own, with 3 fF to 8 fF of wire a net, and the CLK and
+    RST_N of the modulator benches. Prints phi1_ns, phi2_ns, phi2_max_ns,
+    phir_ns, nonoverlap_ns, steer_gap_ns, rst_release_ns and clkgen_power_uw
+    (the cell alone).
 
 ih_thd and ih_psrr set reltol to 5e-4 in their control sections, because the
 project's 2e-3 left about 1 fC of simulator noise on each transfer, and
@@ -68,18 +72,23 @@ model_blocks does the same for its fit.
 Time step of the modulator deck
 -------------------------------
 
-modulator_dc runs with KLU, reltol 2e-3, a 2 ns maximum step and a step pacer.
-The pacer is an XSPICE triangle source whose vertices are breakpoints. A
-behavioural source runs it at 16 GHz from each CKC rise until both StrongARMs
-are 0.1 VDD apart, so each evaluation is taken in steps of at most about 31 ps
-wherever CKC falls at a corner. Any XSPICE device forces trtol to 1.
+modulator_dc runs with KLU, trtol 1, reltol 2e-3, a 2 ns maximum step and a
+step pacer. The pacer is an XSPICE triangle source whose vertices are
+breakpoints. A behavioural source runs it at 4 GHz over the last part of phi2,
+while the RC timing node of the phase generator is below 0.6 VDD, and at
+16 GHz from the PH2 fall until both StrongARMs are 0.1 VDD apart. No step can
+then hold the end of PH2 and the CKC rise together, and each evaluation is
+taken in steps of at most 31 ps wherever CKC falls at a corner. Any XSPICE
+device forces trtol to 1 (Design failures, step over the end of phi2, and
+looser truncation tolerance).
 
 The phi2 pulse is timed by one RC node whose charge the step control sees, and
-in a modulator_cut run at tt (x = 0.25, extracted core) PH2 was 4.83 ns to
-4.92 ns wide after reset against 4.92 ns in the clkgen bench with its 20 ps
-step. The old delay line of kit cells, which carry no junction capacitance,
-was stepped over and came out up to 30 % off (Design failures, modulator
-decisions depended on the time step at the corners).
+in a modulator_cut run at tt (x = 0.25, extracted core, before the pacer
+covered phi2) PH2 was 4.83 ns to 4.92 ns wide after reset against 4.92 ns in
+the clkgen bench with its 20 ps step. The old delay line of kit cells, which
+carry no junction capacitance, was stepped over and came out up to 30 % off
+(Design failures, modulator decisions depended on the time step at the
+corners).
 
 Reference run
 -------------
@@ -94,20 +103,17 @@ the other way, which ends the comparison for BS, or excuses one cycle for the
 common mode, whose loop brings the runs together again. Any other difference
 fails.
 
-On the present cells (the signoff sim command of make reference, run in a
-scratch tree with the same cells, extracted core; each 20 ps run took about
-10 minutes of CPU):
+On the committed cells (the signoff sim commands of make reference, run in a
+scratch tree whose cells and decks differ from the committed ones only in
+comments, extracted core; a 20 ps run took about 6 minutes of CPU):
 
-=======  ===============  =========  ===========  ==============  ======================================
+=======  ===============  =========  ===========  ==============  ==========================================
 Corner   Cycles compared  CIP - CIN  Common mode  Smallest input  Result
-=======  ===============  =========  ===========  ==============  ======================================
-tt       41 of 41         0.032 mV   0.53 mV      0.020 mV        agree
-ss_cold  41 of 41         0.017 mV   0.97 mV      0.113 mV        agree, one common-mode tie in cycle 22
-ff_hot   20 of 41         0.009 mV   0.18 mV      0.259 mV        common mode 2.9 mV off in cycle 21
-=======  ===============  =========  ===========  ==============  ======================================
+=======  ===============  =========  ===========  ==============  ==========================================
+tt       41 of 41         0.034 mV   0.53 mV      0.020 mV        agree
+ss_cold  41 of 41         0.015 mV   0.92 mV      0.113 mV        agree, one common-mode tie in cycle 22
+ff_hot   36 of 41         0.009 mV   0.21 mV      0.030 mV        agree, BS parts in cycle 37 on a 0.030 mV tie
+=======  ===============  =========  ===========  ==============  ==========================================
 
-At ff_hot the common mode of Ci moves by 4 mV to 8 mV inside each evaluation,
-pushed by the gates of the decision comparator's input pair, while the
-common-mode comparator decides, so the runs part where a decision falls on
-that moving input (Design failures, common mode against the comparator kick).
-The row reference_rerun stays on the pending list.
+At ff_hot the bitstreams part in cycle 37 after a decision that the 20 ps run
+took on 0.030 mV, which the comparison allows.

@@ -101,9 +101,25 @@ def device_table(paths, top="cutloss_mod"):
 
 # RUNS
 
-def control_section(body):
+def control_section(body, settings=()):
     return "\n".join([".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-                      *body, ".endc", ".end"]) + "\n"
+                      *settings, *body, ".endc", ".end"]) + "\n"
+
+
+def simulator_settings(deck):
+    """The variables and options that the deck's own control section sets before its analysis."""
+    settings = []
+    inside = False
+    for line in deck.splitlines():
+        word = line.strip().lower()
+        if word == ".control":
+            inside = True
+        elif word.startswith(("tran", ".endc")):
+            inside = False
+        elif inside and word.startswith(("set ", "option ")) and not word.startswith(
+                ("set num_threads", "set wr_")):
+            settings.append(line.strip())
+    return settings
 
 
 def strip_control(deck):
@@ -160,9 +176,13 @@ def window_bounds(record, vdd, cycles):
         for edge in np.concatenate([crossings(time, values, level, rising=True),
                                     crossings(time, values, level, rising=False)]):
             spans.append((edge - EDGE_BEFORE, edge + EDGE_AFTER, "edges"))
+    # The pacer control is 1 in the evaluations and 0.5 at the end of phi2, and starts high at
+    # time zero, so each rise is paired with the first fall after it.
     pace = record.column("v(pacewindow)")
-    for start, stop in zip(crossings(time, pace, 0.5, rising=True), crossings(time, pace, 0.5, rising=False)):
-        spans.append((start, stop, "pacer"))
+    falls = crossings(time, pace, 0.25, rising=False)
+    for start in crossings(time, pace, 0.25, rising=True):
+        later = falls[falls > start]
+        spans.append((start, later[0] if len(later) else time[-1], "pacer"))
 
     end = (cycles + 1.4) * PERIOD
     cuts = sorted({0.0, end, *[t for span in spans for t in span[:2] if 0 < t < end]})
@@ -181,6 +201,7 @@ def profile(folder, vdd, seconds):
     folder = Path(folder)
     deck = (folder / "run.sp").read_text()
     circuit = strip_control(deck)
+    settings = simulator_settings(deck)
     stop = stop_time(deck)
     cycles = round(stop / PERIOD - 1.4)
 
@@ -189,7 +210,7 @@ def profile(folder, vdd, seconds):
         "save clk xdut.ph1 xdut.ph2 xdut.phr pacewindow",
         f"tran 2n {stop:.6g} 0 uic",
         "wrdata phases.txt v(clk) v(xdut.ph1) v(xdut.ph2) v(xdut.phr) v(pacewindow)",
-        "rusage all"]), seconds)
+        "rusage all"], settings), seconds)
     plain = read_usage(log)
     if not plain:
         raise RecordError(f"{folder}/profile_phases.log: no rusage figures")
@@ -200,7 +221,7 @@ def profile(folder, vdd, seconds):
     for cut in cuts[2:-1]:
         body += ["delete all", f"stop when time > {cut:.9g}", "resume", "rusage traniter tranpoints trantime"]
     body += ["delete all", "resume", "rusage traniter tranpoints trantime"]
-    log = run_ngspice(folder, "profile_windows", circuit + control_section(body), seconds)
+    log = run_ngspice(folder, "profile_windows", circuit + control_section(body, settings), seconds)
     usage = read_usage(log)
     if len(usage) != len(labels):
         raise RecordError(f"{folder}/profile_windows.log: {len(usage)} rusage rows for {len(labels)} windows")
