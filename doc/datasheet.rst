@@ -91,7 +91,7 @@ Performance
 -----------
 
 Every figure below comes from one `.ci/run` in a clean clone with an empty HOME
-for commit c89768f (signoff run of signoff/cutloss.toml, SIGNOFF OPEN with only
+for commit 0214f9a (signoff run of signoff/cutloss.toml, SIGNOFF OPEN with only
 the pending rows failing, and signoff/cutloss_core.toml, SIGNOFF PASS). The
 transistor rows simulate the extracted cutloss_ih_core (C-only) with the other
 blocks as schematics, the model rows come from the real-number model fitted to
@@ -102,26 +102,31 @@ row has five DC inputs, the worst of them is given.
 Row                             Limit            tt        ss_cold   ff_hot    Source
 ==============================  ===============  ========  ========  ========  ==============
 density_error (FS)              at most 0.02     0.0156    0.0156    0.0156    extracted
-model_agreement (FS)            at most 0.016    0         0.0078    0         model, extracted
-model_sndr, -6 dBFS (dB)        at least 46      53.1      48.8      51.5      model
-ih_thd (dBc)                    at most -50      -59.5     -56.2     -54.7     extracted
-ih_psrr (dB)                    at least 30      56.9      44.4      56.5      extracted
-ih_psrr, 10 mismatch samples    at least 30      16.3      \-        \-        extracted, unmet
-comparator_delay (ns)           at most 10       1.13      2.19      0.76      schematic
-power (uW)                      at most 200      117.0     63.1      196.6     extracted
+model_agreement (FS)            at most 0.016    0.0078    0.0156    0.0078    model, extracted
+model_sndr, -6 dBFS (dB)        at least 46      52.7      49.3      52.4      model
+ih_thd (dBc)                    at most -50      -55.7     -56.6     -54.2     extracted
+ih_psrr (dB)                    at least 30      40.0      50.6      43.2      extracted
+ih_psrr, 10 mismatch samples    at least 30      11.0      \-        \-        extracted, unmet
+comparator_delay (ns)           at most 10       1.14      2.19      0.76      schematic
+power (uW)                      at most 200      114.2     59.5      196.7     extracted
 gm_cm_stability (deg)           at least 60      78.0      79.5      77.6      extracted
-vicm_settled (mV)               within 40        1.4       8.8       17.6      extracted
-technique_gain                  at most 0.7      0.59      0.38      1.29      extracted, unmet
+vicm_settled (mV)               within 40        9.3       -5.4      19.5      extracted
+technique_gain                  at most 0.7      0.76      0.41      0.73      extracted, unmet
+clkgen_nonoverlap (ns)          at least 0.3     0.345     0.519     0.258     schematic, unmet
+clkgen_steering (ns)            at least 0.3     0.277     0.447     0.201     schematic, unmet
 ==============================  ===============  ========  ========  ========  ==============
 
 The specification gives power at typical. The ss_cold and ff_hot figures are
 the highest of the five inputs at those corners. The mismatch run of ih_psrr
-is at tt only, and 4 of its 10 samples are below 30 dB (16.3, 23.2, 27.7 and
-28.1 dB). technique_gain is the project's own row. Both stay on the pending list
-with their analysis in the design failures note.
+is at tt only, and 6 of its 10 samples are below 30 dB (11.0, 23.0, 27.4,
+27.4, 28.7 and 29.2 dB). technique_gain and the clkgen gaps are the project's
+own rows. The clkgen bench loads the phases with the cells they drive in the
+modulator. All four stay on the pending list with their analysis in the
+design failures note.
 
-The model's stretch row of 52 dB is met at tt only, and the supply rejection
-stretch row of 40 dB is met at the three corners and missed over the mismatch run.
+The model's stretch row of 52 dB is met at tt and ff_hot, and the supply
+rejection stretch row of 40 dB is met at the three corners and missed over the
+mismatch run.
 
 =========================================  ==============================================
 Decimator                                  Result
@@ -139,32 +144,31 @@ Noise
 The noise figures are an estimate, because ngspice has no periodic noise
 analysis and its devices are silent in a transient run. The model bench runs
 .noise on both Gm cells in phi1 and adds the kT/C noise of sampling and
-resetting Cs and Cdac (Real-number model note). In the CI run of commit c89768f the resulting charge noise per
-cycle is 0.101 fC rms at tt, 0.080 fC at ss_cold and 0.128 fC at ff_hot, against
-a full-scale charge q1 of 23.0, 15.0 and 28.4 fC. White over the Nyquist band,
-it left an in-band noise of -65.2, -63.4 and -65.0 dB below a full-scale
-sine in the CI run of commit 83c8c41, with q1 of 23.0, 14.7 and 28.4 fC. The comparator noise is shaped by the loop and is not in the estimate.
-With quantization noise and the integrator loss, the model gives the SNDR of
-the table.
+resetting Cs and Cdac (Real-number model note). In the CI run of commit
+0214f9a the resulting charge noise per cycle is 0.101 fC rms at tt, 0.080 fC
+at ss_cold and 0.128 fC at ff_hot, against a full-scale charge q1 of 23.2,
+15.1 and 28.4 fC. The comparator noise is shaped by the loop and is not in the
+estimate. With quantization noise and the integrator loss, the model gives the
+SNDR of the table.
 
 Power, area and figure of merit
 -------------------------------
 
-The modulator draws 117.0 uW at tt (the highest of the five inputs), 63.1 uW
-at ss_cold and 196.6 uW at ff_hot, with the decimator excluded. The drawn core
+The modulator draws 114.2 uW at tt (the highest of the five inputs), 59.5 uW
+at ss_cold and 196.7 uW at ff_hot, with the decimator excluded. The drawn core
 cutloss_ih_core is 94.3 um by 71.2 um (6709.7 um2, signoff run of
 signoff/cutloss_core.toml in the same CI run) against the budget of 3000 um2,
-which is unmet and pending. The other blocks are not drawn, and the decimator
-placed 5215 um2 of standard cells at 48 % utilization (decimator_flow in the same
-CI run).
+which is unmet and pending. The other blocks are not drawn. The decimator
+placed 5215 um2 of standard cells at 48 % utilization (the flow's final report
+in the same CI run).
 
 The Schreier figure of merit, SNDR + 10 log10(BW/P) with BW = 78.125 kHz, is
-137.5 dB at the worst corner (ff_hot, 51.5 dB and 196.6 uW), 141.3 dB at tt and
-139.7 dB at ss_cold, from the model's SNDR and the transistor power.
+138.4 dB at the worst corner (ff_hot, 52.4 dB and 196.7 uW), 141.0 dB at tt and
+140.5 dB at ss_cold, from the model's SNDR and the transistor power.
 
-The model runs about 2.4 x 10^5 to 5.6 x 10^5 times faster per cycle than the
+The model runs about 1.0 x 10^5 to 1.9 x 10^5 times faster per cycle than the
 transistor modulator (model_speedup in the same modulator_dc runs, CPU on one
-thread, Icarus compile included).
+thread with eight runs at once, Icarus compile included).
 
 Curves
 ------
@@ -190,7 +194,7 @@ full-scale sine at 3 fs/64 (ih_thd).
 The drawn core.
 
 The first three plots were made by `make plots` (py/cutloss/plots.py) from the
-records of the CI run of commit c89768f, and the layout plot by
+records of the CI run of commit 0214f9a, and the layout plot by
 `$PYTHON_EXE layout/core_png.py build/layout/cutloss_ih_core.gds doc/core_layout.png 900`.
 
 Open items

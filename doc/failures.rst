@@ -258,6 +258,42 @@ The block runs now use 3.1 us of closed loop in model_blocks (45 fitted
 transfers, q1 and q_dac within 0.1 % of the 3.46 us record at tt) and 2.56 us
 in model_loss (c1 0.97423 against 0.97419 from the 4.06 us record, tt).
 
+The step pacer that now covers the end of phi2 (Step over the end of phi2)
+costs points. ``make cpu-profile`` on the committed deck gave per cycle, with
+the pacer window counted from the rise of its control above a quarter:
+
+======  ==========  ========  ============
+Window  Width (ns)  Points    Iterations
+======  ==========  ========  ============
+pacer   3.04        219.0     781.1
+edges   5.25        161.7     645.0
+rest    41.68       42.0      123.0
+======  ==========  ========  ============
+
+That is 1549 iterations and 423 points a cycle against 1309 and 346 for the
+deck of commit b5b229b. The plain 40-cycle run took 63554 iterations and
+58.2 s against 58190 and 51.6 s for that deck, both with other simulations on
+the machine. Whole modulator_dc runs at x = 0.25 (scratch signoff sim, three
+to eight other simulations on the machine) took, as transistor run plus block
+runs:
+
+==============================  ===================  ===================  ===================
+Deck                            tt                   ss_cold              ff_hot
+==============================  ===================  ===================  ===================
+commit b5b229b                  378 s + 68 s         443 s + 91 s         352 s + 96 s
+pacer through the end of phi2   not run              521 s + 74 s         not run
+==============================  ===================  ===================  ===================
+
+In the CI run of commit 0214f9a, with eight runs at once, a whole run took
+8.4 to 9.1 minutes at ff_hot, 8.9 to 9.5 minutes at tt and 9.9 to 10.4
+minutes at ss_cold, 1.4 to 1.7 minutes of it in the block runs, and the whole
+CI run 26.5 minutes of wall time. So the 8-minute budget is missed by 0.4 to
+2.4 minutes. ngspice's own
+settings gave no way round it: a looser truncation tolerance broke the
+agreement with the 20 ps run (Looser truncation tolerance), and the kit cells
+of the comparators, the sinks and the steering, without junction capacitance,
+keep trtol at 1.
+
 RC timer held at its threshold
 ------------------------------
 

@@ -69,6 +69,23 @@ ih_thd and ih_psrr set reltol to 5e-4 in their control sections, because the
 project's 2e-3 left about 1 fC of simulator noise on each transfer, and
 model_blocks does the same for its fit.
 
+Project rows and planted faults
+-------------------------------
+
+The project adds its own rows to those of the specification in
+signoff/cutloss.toml: vicm_settled (VICM at cycle 33 within 40 mV of 0.15 VDD
+after four reset cycles), technique_gain (loss_moscap over loss_mim at most
+0.7) and the phase widths and gaps of the plan (clkgen_*).
+
+Three planted faults in tests/faults are applied to a copy by signoff.
+comparator_inputs_swapped.patch swaps the gates of the comparator input pair
+and must fail comparator_delay. refp_wrong_tap.patch takes REFP from the
+divider tap one unit below VCM, so that the DAC charge falls to about 0.4 of
+the full-scale input charge, and must fail model_sndr.
+decimator_integrator_short.patch makes the first integrator of the decimator
+one bit short and must fail decimator_failures. The layout fault of the drawn
+core is in signoff/cutloss_core.toml (Drawn core).
+
 Time step of the modulator deck
 -------------------------------
 
