@@ -2,7 +2,7 @@
 
 * CLOCK INVERSION
 XclknN clk_n CLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88 $ drives two gates and a latch
-XclknP clk_n CLK VDD VDD sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.38 as=0.38 pd=2.9 ps=2.9 $ twice the NMOS for equal edges
+XclknP clk_n CLK VDD VDD sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.38 as=0.38 pd=3.18 ps=3.18 $ twice the NMOS for equal edges
 
 * PHI1
 * PH1 waits for PHR through two inverters, so that PHR has fallen before the sampling switches close.
@@ -14,9 +14,9 @@ Xph1nA ph1_int clk_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.
 Xph1nB ph1_int phr_late VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88 $ same as Xph1nA
 Xph1pA ph1_stack clk_n VDD VDD sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.75 as=0.75 pd=5.78 ps=5.78 $ two in series, four times the NMOS
 Xph1pB ph1_int phr_late ph1_stack VDD sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.75 as=0.75 pd=5.78 ps=5.78 $ same as Xph1pA
-Xph1bN PH1B ph1_int VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 60 fF of PH1B and the PH1 driver gate
+Xph1bN PH1B ph1_int VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sized for 60 fF of PH1B, about 55 fF with the real bootstrapped switches
 Xph1bP PH1B ph1_int VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice the NMOS
-Xph1N PH1 PH1B VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 100 fF of PH1 load with edges under 0.5 ns
+Xph1N PH1 PH1B VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ sized for 100 fF with edges under 0.5 ns, about three times the real PH1 load
 Xph1P PH1 PH1B VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ twice the NMOS
 
 * PHI2 START
@@ -49,9 +49,9 @@ Xph2nA ph2_int start_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=
 Xph2nB ph2_int done VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88 $ same as Xph2nA
 Xph2pA ph2_stack start_n VDD VDD sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.75 as=0.75 pd=5.78 ps=5.78 $ two in series, four times the NMOS
 Xph2pB ph2_int done ph2_stack VDD sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.75 as=0.75 pd=5.78 ps=5.78 $ same as Xph2pA
-Xph2bN PH2B ph2_int VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 20 fF of PH2B and the PH2 driver gate
+Xph2bN PH2B ph2_int VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ sized for 20 fF of PH2B and the PH2 driver gate
 Xph2bP PH2B ph2_int VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ twice the NMOS
-Xph2N PH2 PH2B VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 60 fF of PH2 load and the steering gates
+Xph2N PH2 PH2B VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sized for 60 fF, about four times the real PH2 load with the steering gates
 Xph2P PH2 PH2B VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice the NMOS
 
 * PHIR AND COMPARATOR CLOCK
@@ -67,12 +67,12 @@ XphrnC phr_int ph2_late VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as
 XphrpA phr_stack1 CLK VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ three in series
 XphrpB phr_stack2 done_n phr_stack1 VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ same as XphrpA
 XphrpC phr_int ph2_late phr_stack2 VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ same as XphrpA
-XphrbN PHRB phr_int VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 80 fF of PHRB load and the PHR driver gate
+XphrbN PHRB phr_int VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sized for 80 fF of PHRB, about twice the real load with the PHR driver gate
 XphrbP PHRB phr_int VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice the NMOS
-XphrN PHR PHRB VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=6.08 ps=6.08 $ 80 fF of PHR load
+XphrN PHR PHRB VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ sized for 80 fF, about four times the real PHR load
 XphrP PHR PHRB VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ twice the NMOS
 * CKC has its own driver, so the comparators see a clean edge.
-XckcN CKC PHRB VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 40 fF of CKC load
+XckcN CKC PHRB VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ sized for 40 fF, about four times the two comparator clock inverters
 XckcP CKC PHRB VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ twice the NMOS
 
 * RESET
@@ -82,7 +82,7 @@ XckcP CKC PHRB VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.5
 * and a release that lands on its closing edge has the whole phi1 to settle.
 Xhold VDD VSS RST_N start start_n RST_N held held_n cutloss_latch
 Xrelease VDD VSS held PH1 PH1B RST_N released released_n cutloss_latch
-XrstN RST released VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 60 fF of RST load, not timing-critical
+XrstN RST released VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ RST is not timing-critical, about 40 fF of real load
 XrstP RST released VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the NMOS
 
 .ends cutloss_clkgen

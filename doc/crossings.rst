@@ -59,6 +59,11 @@ steer_gap_ns     at least 0.3 ns  0.474   0.713    0.362   0.661      0.346     
 clkgen_power_uw                   47.5    37.0     66.4    38.4       59.0        41.1       46.6     37.0      67.7
 ===============  ===============  ======  =======  ======  =========  ==========  =========  =======  ========  =========
 
+These runs predate the bench that loads the phases with the cells they drive,
+so their gaps are those of the heavier estimated loads. With the real loads
+the gaps at ff_hot are 0.258 ns and 0.201 ns (CI run of commit 0214f9a,
+schematic), and the crossings have not been rerun with that bench.
+
 The crossing figures were taken with a reset synchroniser of three latches,
 one more than the committed cell, which does not touch the phases. The
 corner figures are from the committed cell.

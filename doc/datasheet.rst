@@ -37,7 +37,7 @@ Port        Direction  Function
 VDD, VSS    supply     1.62 V to 1.98 V
 INP, INN    in         differential input about VCM, full scale 0.125 VDD peak
 VCM         out        input common mode, 0.45 VDD from the divider
-CLK         in         20 MHz clock, 50 % duty (46 % to 57 %)
+CLK         in         20 MHz clock, 50 % duty
 RST_N       in         active-low reset, at least four CLK cycles
 BS          out        bitstream, retimed on the rise of phi1
 WORD[14:0]  out        decimator word, 0 to 16384, density = 2 WORD / 16384 - 1
@@ -57,13 +57,17 @@ Quantity                           Value              Source
 phi1 (sampling), shortest          at least 22 ns     clkgen rows
 phi2 (transfer)                    3 ns to 10 ns      clkgen rows
 phiR (reset and comparator clock)  at least 13 ns     clkgen rows
-gaps between the phases            at least 0.3 ns    clkgen rows
+gaps between the phases            at least 0.3 ns    clkgen rows, unmet at ff_hot
 decision to BS                     one cycle          BS is retimed at the next phi1
 RST release after RST_N rises      1 ns to one cycle  at the PH1 rise after a CLK low
 reset to first valid decision      four cycles        RST_N low, Ci precharged to VICM
 decimator group delay              128 cycles         6.4 us
 first decimator word               128th CLK edge     after the release of RST_N
 =================================  =================  ======================================
+
+phi1 and phiR follow CLK high and CLK low, so the clkgen rows hold only for a
+CLK duty cycle of 45.6 % to 57.7 % at ss_cold (scratch runs of the phase
+generator in its design review).
 
 BS changes on the rise of phi1, a few nanoseconds after the rise of CLK, and is
 stable at the falling CLK edge, where the benches and the decimator read it.

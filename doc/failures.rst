@@ -387,8 +387,8 @@ different list of saved vectors takes other time steps and gives another
 common-mode trajectory at ff_hot, so debugging runs must keep the saves of
 the deck they are compared with.
 
-The kick was not the cause. A debug run of the same deck at ff_hot with the
-phases and both StrongARMs saved showed one step of 0.35 ns, from 480.13 ns,
+The kick was not the cause. A debug run of the same deck at ff_hot (extracted
+core, scratch) with the phases and both StrongARMs saved showed one step of 0.35 ns, from 480.13 ns,
 that held the end of PH2 and the rise of CKC together. PH2 came out 3.59 ns
 against 4.1 ns in the other cycles, and the common-mode comparator, started in
 the middle of that step, decided low on about 15 mV above VICM. The fix is in
@@ -423,7 +423,8 @@ Looser truncation tolerance
 Any XSPICE device sets trtol to 1, and ``set xtrtol`` raises it again only if
 trtol is above 1 when the analysis starts, so an earlier ``set xtrtol=0.5``
 beside ``.options trtol=1`` changed nothing. With the default trtol of 7 and
-``set xtrtol=7`` a 40-cycle run at tt took half the points (5056 against
+``set xtrtol=7`` a 40-cycle modulator_cut run at tt (scratch signoff sim, extracted
+core) took half the points (5056 against
 10311) and 35 % fewer Newton iterations, but the common-mode path failed. In a
 debug run at ff_hot (with hand-sized decision cells, a variant not kept) a
 1.5 ns step over the CKC rise left both outputs of the common-mode StrongARM at

@@ -101,25 +101,9 @@ def device_table(paths, top="cutloss_mod"):
 
 # RUNS
 
-def control_section(body, settings=()):
+def control_section(body):
     return "\n".join([".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-                      *settings, *body, ".endc", ".end"]) + "\n"
-
-
-def simulator_settings(deck):
-    """The variables and options that the deck's own control section sets before its analysis."""
-    settings = []
-    inside = False
-    for line in deck.splitlines():
-        word = line.strip().lower()
-        if word == ".control":
-            inside = True
-        elif word.startswith(("tran", ".endc")):
-            inside = False
-        elif inside and word.startswith(("set ", "option ")) and not word.startswith(
-                ("set num_threads", "set wr_")):
-            settings.append(line.strip())
-    return settings
+                      *body, ".endc", ".end"]) + "\n"
 
 
 def strip_control(deck):
@@ -201,7 +185,6 @@ def profile(folder, vdd, seconds):
     folder = Path(folder)
     deck = (folder / "run.sp").read_text()
     circuit = strip_control(deck)
-    settings = simulator_settings(deck)
     stop = stop_time(deck)
     cycles = round(stop / PERIOD - 1.4)
 
@@ -210,7 +193,7 @@ def profile(folder, vdd, seconds):
         "save clk xdut.ph1 xdut.ph2 xdut.phr pacewindow",
         f"tran 2n {stop:.6g} 0 uic",
         "wrdata phases.txt v(clk) v(xdut.ph1) v(xdut.ph2) v(xdut.phr) v(pacewindow)",
-        "rusage all"], settings), seconds)
+        "rusage all"]), seconds)
     plain = read_usage(log)
     if not plain:
         raise RecordError(f"{folder}/profile_phases.log: no rusage figures")
@@ -221,7 +204,7 @@ def profile(folder, vdd, seconds):
     for cut in cuts[2:-1]:
         body += ["delete all", f"stop when time > {cut:.9g}", "resume", "rusage traniter tranpoints trantime"]
     body += ["delete all", "resume", "rusage traniter tranpoints trantime"]
-    log = run_ngspice(folder, "profile_windows", circuit + control_section(body, settings), seconds)
+    log = run_ngspice(folder, "profile_windows", circuit + control_section(body), seconds)
     usage = read_usage(log)
     if len(usage) != len(labels):
         raise RecordError(f"{folder}/profile_windows.log: {len(usage)} rusage rows for {len(labels)} windows")
