@@ -2,7 +2,7 @@
 
 * CLOCK INVERSION
 XclknN clk_n CLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88 $ drives two gates and a latch
-XclknP clk_n CLK VDD VDD sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.38 as=0.38 pd=3.18 ps=3.18 $ twice the NMOS for equal edges
+XclknP clk_n CLK VDD VDD sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.38 as=0.38 pd=2.9 ps=2.9 $ twice the NMOS for equal edges
 
 * PHI1
 * PH1 waits for PHR through two inverters, so that PHR has fallen before the sampling switches close.
@@ -69,7 +69,7 @@ XphrpB phr_stack2 done_n phr_stack1 VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.
 XphrpC phr_int ph2_late phr_stack2 VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ same as XphrpA
 XphrbN PHRB phr_int VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sized for 80 fF of PHRB, about twice the real load with the PHR driver gate
 XphrbP PHRB phr_int VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice the NMOS
-XphrN PHR PHRB VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ sized for 80 fF, about four times the real PHR load
+XphrN PHR PHRB VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=6.08 ps=6.08 $ sized for 80 fF, about four times the real PHR load
 XphrP PHR PHRB VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ twice the NMOS
 * CKC has its own driver, so the comparators see a clean edge.
 XckcN CKC PHRB VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ sized for 40 fF, about four times the two comparator clock inverters

@@ -110,7 +110,7 @@ pacer of the deck and why it holds trtol at 1 are in doc/simulation.rst, and
 the accounting by window (`make cpu-profile`) in doc/failures.rst.
 
 `make reference` agrees with the CI deck at tt, ss_cold and ff_hot on the
-committed cells (CIP - CIN within 0.034 mV, the common mode within 0.83 mV,
+committed cells (CIP - CIN within 0.034 mV, the common mode within 0.92 mV,
 doc/simulation.rst).
 
 ## Documents
