@@ -57,6 +57,9 @@ Xmim VDD 0 CLK RST_N INP INN PH1M PH2M CIPM CINM VCMM mim_fixture
 
 .control
 set num_threads=1
+* At the project's 2e-3 the loss of the MOSCAP fixture read 0.024 at tt against 0.018 at
+* 1e-4 and 5e-5, and the ratio 0.76 against 0.54 (Design failures, loss gain at ff_hot).
+option reltol=1e-4
 set wr_singlescale
 set wr_vecnames
 save ph2 ph2m cip cin cipm cinm

@@ -491,3 +491,99 @@ findings also hold for the committed design.
      - Not fixed yet. The estimated wire loads belong in cutloss_mod and cutloss_ih, and the bench should drive PH2D and PH2X from one cutloss_dac
      - none, clkgen_review on the pending list
 
+
+Review of the landed modulator
+------------------------------
+
+A reviewer read the whole modulator as landed, repeated its CI run in a clean
+clone (commit ec4a10c) and ran ih_psrr over the same 10 seeds at tt on the
+extracted core in three variants: the bench as it was with Y saved, the same
+fixture with the comparator held in reset so that the steering stays direct,
+and the same with the steering held crossed (Design review of the plan,
+section Review of the landed modulator). The two findings on supply rejection
+are entered here; the others (loss against MIM at ff_hot, CPU of the modulator
+run, the fine-step reference) are on the pending list as technique_gain,
+cpu_budget and in Design failures.
+
+.. list-table:: ih_psrr at tt over the mismatch samples, reviewer's runs of commit ec4a10c, extracted core, kit-cell phase generator
+   :header-rows: 1
+
+   * - Sample
+     - 1
+     - 2
+     - 3
+     - 4
+     - 5
+     - 6
+     - 7
+     - 8
+     - 9
+     - 10
+   * - as in CI (dB)
+     - 16.3
+     - 27.7
+     - 28.1
+     - 39.7
+     - 23.2
+     - 30.6
+     - 37.4
+     - 31.7
+     - 34.6
+     - 35.4
+   * - same run, decision term removed (dB)
+     - 35.9
+     - 28.0
+     - 33.7
+     - 39.7
+     - 23.2
+     - 32.6
+     - 37.4
+     - 29.6
+     - 34.6
+     - 35.4
+   * - steering held direct (dB)
+     - 31.3
+     - 30.6
+     - 35.0
+     - 39.1
+     - 36.8
+     - 37.4
+     - 33.7
+     - 25.5
+     - 43.6
+     - 39.2
+   * - steering held crossed (dB)
+     - 39.1
+     - 29.6
+     - 27.7
+     - 45.4
+     - 24.3
+     - 38.5
+     - 28.4
+     - 31.9
+     - 38.2
+     - 32.0
+
+The decision term is a least-squares fit of each transfer's differential charge
+on Y, with the two tones and a constant. In sample 1 it is 0.40 fC a decision,
+and Y carries a 1 MHz component of 0.36.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 30 8 25 15
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - The supply-rejection fixture measured its own decisions
+     - The fixture's comparator decided on an integrator that no DAC signal balances, so its decisions followed the ripple and steered the DAC path's static mismatch charge into the 1 MHz bin; sample 1 read 16.3 dB and 35.9 dB without the decision term. In the modulator that charge is a small change of the DAC gain
+     - serious
+     - ih_psrr holds the steering for the whole record, once direct and once crossed (the two states of a full-scale input), with the comparator clocking in place as the load of CIP and CIN, and prints the worse of the two. The earlier fixture stays as the bench ih_psrr_decided with the stretch project row ih_psrr_decided
+     - ih_psrr, ih_psrr_mismatch, ih_psrr_decided
+   * - A real conversion remains in both steerings
+     - With the steering held, 5 of the 10 samples were below 30 dB in one steering or the other (worst 24.3 dB crossed, sample 5; 25.5 dB direct, sample 8), and one sample moved by up to 12.5 dB between the steerings. Cs and Cdac reset from a follower of a VDD tap
+     - serious
+     - Two more parts of the figure were the bench's own: a time step that moved the PH2 fall with the ripple at reltol 5e-4, and a 0.035 fC spur of the sink pattern that is there without ripple. ih_psrr now runs at 5e-5 with the ripple at 0 and 180 degrees. What remains is 29.6 dB to 55.0 dB on the committed cells, one sample below 30 dB; mismatch on one device group at a time does not single out a group (Design failures, supply rejection over the mismatch run). Not fixed: ih_psrr_mismatch stays pending
+     - ih_psrr_mismatch, pending

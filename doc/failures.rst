@@ -487,13 +487,11 @@ the project row clkgen_steering.
 Supply rejection over the mismatch run
 --------------------------------------
 
-ih_psrr_mismatch misses in some samples at tt (20.0 dB to 28.7 dB on the
-schematic, 12.4 dB to 43.0 dB on the extracted core). In every sample each
-side carries 1.8 fC to 3.1 fC of 1 MHz common-mode charge per transfer from the
-10 mV ripple, and a failing sample turns 3 % to 8 % of it into differential
-charge (scratch runs of ih_psrr at tt, schematic). The differential part does
-not scale with the common-mode part, so it is not one mismatched capacitor
-sharing a common-mode step. Three attempts, none of which closed the row:
+ih_psrr_mismatch missed in some samples at tt (20.0 dB to 28.7 dB on the
+schematic, 11.0 dB to 32.7 dB on the extracted core in the CI run of commit
+0214f9a). In every sample each side carries 1.8 fC to 3.1 fC of 1 MHz
+common-mode charge per transfer from the 10 mV ripple. Three attempts were made
+on the bench as it then was, none of which closed the row:
 
 - Mismatch on one block at a time (seed 1): 44 dB for the Gm cells alone,
   38 dB for the switches and MOSCAPs alone, 60 dB for the common-mode path
@@ -501,19 +499,124 @@ sharing a common-mode step. Three attempts, none of which closed the row:
 - Cs and Cdac reset to VSCM instead of the 75/80 follower, from an ideal
   source (scratch). On the netlist of seed 1 the row rose from 20.0 dB to
   37.7 dB, while the old level held free of ripple gave 19.3 dB. Over five
-  samples with the changed netlist it gave 14.1 dB to 38.9 dB, so the level
-  alone is not the cause. A transistor servo for that level was designed and
-  reviewed (Design review, reset-level servo) but not built.
+  samples with the changed netlist it gave 14.1 dB to 38.9 dB.
 - The balance amplifier of the Gm replica loop at four times its tail
-  current, so that CMI follows the ripple (phase margin still 75 to 79 degrees).
-  Eight samples gave 21.0 dB to 32.6 dB, about the spread of the cell as it
-  stands, and the change was dropped.
+  current. Eight samples gave 21.0 dB to 32.6 dB, and the change was dropped.
 
-The bang-bang common-mode path does modulate its enable pattern at 1 MHz (63 %
-of cycles enabled, with the pattern changing over each ripple period), but the
-differential probe charge follows the supply directly, not the integrating
-common mode (regression over 80 transfers of seed 1), so the sinks are not the
-main path either. The row stays pending.
+The review of the landed modulator (Design review, review of the landed
+modulator) showed that the bench measured its own decisions, so these attempts
+were judged on a wrong figure. Three more parts of the bench turned out to
+measure the fixture or the simulator and not the integrate-and-hold:
+
+1. Decisions. The fixture's comparator decided on an integrator that no DAC
+   signal balances, so the steering followed the ripple. ih_psrr now holds the
+   steering, once direct and once crossed. On the extracted core at tt
+   (signoff sim of the held bench at reltol 5e-4, committed cells), that
+   moved the samples to 16.7 dB to 51.0 dB, worse, because of the next item.
+
+2. Time step. With reltol 5e-4 the slow ramp of the phi2 timer crosses the
+   detector threshold between widely spaced time points, and the PH2 fall
+   moved by up to 0.2 ns from cycle to cycle, with a 1 MHz part of 212 ps in
+   sample 3 against 1.5 ps at reltol 1e-4. That read as up to 0.15 fC of
+   differential ripple. The common-mode charge in the ripple bin jumped from
+   1.1 fC to 3.6 fC between runs of one sample; at the tighter tolerances it
+   stays at 2.8 fC to 3.1 fC. Scratch runs of the held bench on the
+   signoff-written netlists of samples 2, 3 and 5 (extracted core, tt), worse
+   steering first:
+
+   ==========================  ==========  ==========  ==============  ==========
+   Sample, steering            5e-4        2e-4        1e-4, 0.2 ns    5e-5
+   ==========================  ==========  ==========  ==============  ==========
+   2, crossed                  25.96 dB    28.20 dB    25.31 dB        25.41 dB
+   3, direct                   16.71 dB    39.10 dB    37.99 dB        33.10 dB
+   5, crossed                  26.74 dB    35.30 dB    28.53 dB        30.42 dB
+   ==========================  ==========  ==========  ==============  ==========
+
+   2e-4 still reads up to 7 dB high; 1e-4 with a 0.2 ns step and 5e-5 agree
+   within about 2 dB, so ih_psrr runs at 5e-5. One run of both steerings took
+   about 370 s of CPU at 5e-5, against 160 s at 5e-4.
+
+3. A spur that is not ripple. With the ripple switched off, sample 2 (crossed,
+   5e-5) still read 29.2 dB: 0.036 fC of differential charge in the ripple
+   bin, about the same in samples 1, 2 and 7, and 0.002 fC without mismatch.
+   It follows the enable and swap pattern of the common-mode sinks, not the
+   supply. ih_psrr now runs each steering with the ripple at 0 and 180
+   degrees and takes half the difference as the ripple's charge; on samples
+   1, 2 and 7 at 5e-5 that gave 30.9 dB, 33.7 dB and 37.2 dB for the worse
+   steering, where one phase read 23.8 dB, 25.4 dB and 26.2 dB.
+
+Where the ripple enters, at 5e-5 without mismatch (scratch runs, sample
+netlists as above, one block at a time on a ripple-free supply): of the 2.9 fC
+of common-mode charge a side, quieting the two Gm cells left 2.0 fC, the
+levels of cutloss_ref 1.5 fC, and every block at once 0.04 fC;
+quieting the bootstrapped switches, the phi2 and reset switches, the phase
+generator, the comparators or Ci alone left 2.7 fC to 3.0 fC.
+
+Which mismatch converts it, at 5e-5 with one ripple phase (mismatch of one
+device group at a time, py/cutloss/mismatch_groups.py, which scales the kit's
+own draws of the sample by group so that a run with every group on repeats the
+sample; the group phasors add up to the whole within 7 % in sample 2 and a
+third in sample 5): in sample 2
+crossed the signal Gm halves gave 0.023 fC, the signal bootstrapped switches
+0.013 fC and the DAC Gm halves 0.009 fC above the 0.004 fC of no mismatch; in
+sample 5 crossed the signal halves 0.021 fC, their degeneration and sinks
+0.016 fC and the DAC degeneration 0.009 fC. That figure still held the spur
+of item 3, and with the Gm supply and the levels of cutloss_ref both quiet,
+sample 2 still read 0.036 fC, about the spur itself.
+
+Attempts on the held bench, scratch edits of the extracted core's netlist of
+each sample, 5e-5, one ripple phase, worse steering of samples 1, 2, 5 and 7
+(23.8, 25.4, 30.4 and 26.2 dB as committed):
+
+- Signal and DAC Gm input devices at four times their width (the same
+  currents): 28.2, 27.5, 34.8 and 23.3 dB.
+- The balance amplifier's tail at four times its width, so the replica loop
+  follows 1 MHz: 25.4, 25.6, 29.8 and 25.6 dB.
+- Both together: 29.2, 28.1, 33.9 and 24.1 dB.
+
+None of the three moves the worst sample by more than 3 dB either way, which
+fits the finding of item 3 that most of what those runs read is the spur and
+not a conversion of the ripple. They were not repeated with the two ripple
+phases.
+
+The bench as committed (held steering, two ripple phases, reltol 5e-5), signoff
+sim of ih_psrr on the committed cells, extracted core, 1549 s of wall time and
+9430 s of CPU for the 13 runs (about 12 minutes of CPU a run):
+
+============  =========  =========  =========  ===============================
+Run           direct     crossed    psrr_db    gain_fc_per_mv (worse steering)
+============  =========  =========  =========  ===============================
+tt            52.3 dB    53.4 dB    52.3 dB    0.104
+ss_cold       59.2 dB    53.7 dB    53.7 dB    0.075
+ff_hot        51.0 dB    53.1 dB    51.0 dB    0.116
+sample 1      29.6 dB    41.5 dB    29.6 dB    0.100
+sample 2      34.8 dB    33.4 dB    33.4 dB    0.103
+sample 3      38.7 dB    48.3 dB    38.7 dB    0.101
+sample 4      38.1 dB    73.2 dB    38.1 dB    0.108
+sample 5      50.7 dB    44.0 dB    44.0 dB    0.101
+sample 6      41.2 dB    44.7 dB    41.2 dB    0.105
+sample 7      36.6 dB    35.7 dB    35.7 dB    0.100
+sample 8      37.5 dB    51.6 dB    37.5 dB    0.100
+sample 9      61.0 dB    45.5 dB    45.5 dB    0.108
+sample 10     57.7 dB    55.0 dB    55.0 dB    0.107
+============  =========  =========  =========  ===============================
+
+ih_psrr_mismatch misses in sample 1 alone, by 0.4 dB. Mismatch on one group at
+a time in sample 1 (direct, both ripple phases, 5e-5) gave at most 0.011 fC of
+the 0.033 fC that the whole sample gives: the signal Gm halves 0.010 fC and the
+phi2 transfer switches 0.008 fC in nearly opposite phase, and every other group
+(signal degeneration and replica, the DAC halves, degeneration and replica, both
+sets of bootstrapped switches, Cs, Cdac, Ci, the reset, short and precharge
+switches, the sinks, the comparator, the VRS follower and the rest of
+cutloss_ref, the phase generator and the steering) within 0.002 fC of no
+mismatch. The groups' phasors add up to about a tenth of the whole. Every group
+but the signal halves gave 0.016 fC (35.7 dB), every group but the transfer
+switches 0.013 fC (37.9 dB), and those two groups alone 0.006 fC (44.3 dB), so
+the conversion needs the two together with the mismatch of further groups, and
+no single group was found to fix. Two attempts on sample 1 with both ripple phases: the Gm input
+devices at four times their width gave 31.1 dB, and the balance amplifier's tail
+at four times its width 32.7 dB. Neither was run over the other samples or at
+the corners, and neither was taken. The row stays pending.
 
 Loss gain at ff_hot
 -------------------
@@ -529,6 +632,35 @@ VDD), so the lower common mode buys little and costs the sinks their
 saturation. An accumulation-mode varactor with its well on a bias between VICM
 and the phi1 level would switch at the same voltage at every corner, but it
 changes the drawn core and was not tried. The row stays pending.
+
+All of these figures came from ih_loss at the project's reltol of 2e-3, where
+the bench read its own time step. Scratch runs of the signoff-written ih_loss
+deck on the committed cells (extracted core), with only reltol changed:
+
+===========  =================  ==========  ==========  ==========  ==========
+Corner       Figure             2e-3        5e-4        1e-4        5e-5
+===========  =================  ==========  ==========  ==========  ==========
+tt           loss_moscap        0.0240      0.0191      0.0181      0.0181
+tt           loss_mim           0.0316      0.0326      0.0333      0.0334
+tt           loss_ratio         0.760       0.586       0.544       0.543
+ss_cold      loss_ratio         0.411       not run     0.386       0.386
+ff_hot       loss_moscap        0.0249      0.0231      0.0230      0.0230
+ff_hot       loss_mim           0.0341      0.0295      0.0292      0.0292
+ff_hot       loss_ratio         0.731       0.785       0.788       0.788
+===========  =================  ==========  ==========  ==========  ==========
+
+1e-4 and 5e-5 agree to 0.1 %, so ih_loss now runs at 1e-4 (about 250 s of CPU
+a run against 100 s). technique_gain is then met at tt (0.544) and ss_cold
+(0.386) and missed at ff_hot (0.788). The ratio follows the sampling MOSCAP's
+phi2-to-phi1 capacitance ratio of the C-V runs above (0.33, 0.44 and 0.60 at
+ss_cold, tt and ff_hot) with a slope of about 1.4, so no mechanism beyond the
+MOSCAP's own capacitance at VICM is needed to explain it once the time step is
+fine enough; the earlier ratio above one at ff_hot (1.29, CI run of commit
+c89768f) was not rerun at 1e-4. The loss was not split by mechanism in the two
+fixtures side by side, and the phi2 bias of the MOSCAPs that would set their
+phi2 capacitance alike at every corner was not built. The fast crossings were
+not rerun. model_loss, which gives the model its loss, still runs at 2e-3
+(listed as model_loss_tolerance).
 
 Common-mode sinks short of capacity at ff_hot
 ---------------------------------------------

@@ -37,7 +37,16 @@ ih_thd
 
 ih_psrr
     The same fixture with 10 mV of 1 MHz ripple on VDD and a 10 mV calibration
-    tone at 1.75 MHz, 10 mismatch samples at tt. Prints psrr_db.
+    tone at 1.75 MHz, 10 mismatch samples at tt. The DAC steering is held for
+    the whole record, once direct and once crossed (the comparator still clocks
+    as the load of CIP and CIN), and each steering runs with the ripple at 0
+    and 180 degrees; half the difference of the two records is the ripple's
+    charge. Prints psrr_db (the worse steering), psrr_direct_db and
+    psrr_crossed_db.
+
+ih_psrr_decided
+    The earlier fixture: the steering follows the comparator, one ripple
+    phase, reltol 5e-4. Kept for the stretch project row ih_psrr_decided.
 
 ih_loss
     The same fixture twice, with the MOSCAP arrays and with MIM capacitors of
@@ -65,9 +74,11 @@ clkgen
     phir_ns, nonoverlap_ns, steer_gap_ns, rst_release_ns and clkgen_power_uw
     (the cell alone).
 
-ih_thd and ih_psrr set reltol to 5e-4 in their control sections, because the
-project's 2e-3 left about 1 fC of simulator noise on each transfer, and
-model_blocks does the same for its fit.
+ih_thd and ih_psrr_decided set reltol to 5e-4 in their control sections,
+because the project's 2e-3 left about 1 fC of simulator noise on each transfer,
+and model_blocks does the same for its fit. ih_psrr sets 5e-5, because at 5e-4
+the PH2 fall still moved by up to 0.2 ns with the ripple (Design failures,
+supply rejection over the mismatch run).
 
 Project rows and planted faults
 -------------------------------
@@ -75,7 +86,8 @@ Project rows and planted faults
 The project adds its own rows to those of the specification in
 signoff/cutloss.toml: vicm_settled (VICM at cycle 33 within 40 mV of 0.15 VDD
 after four reset cycles), technique_gain (loss_moscap over loss_mim at most
-0.7) and the phase widths and gaps of the plan (clkgen_*).
+0.7), ih_psrr_decided (a stretch row at 30 dB on the earlier supply-rejection
+fixture) and the phase widths and gaps of the plan (clkgen_*).
 
 Three planted faults in tests/faults are applied to a copy by signoff.
 comparator_inputs_swapped.patch swaps the gates of the comparator input pair

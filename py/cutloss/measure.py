@@ -172,23 +172,63 @@ def ih_thd(folder, env):
     ]
 
 
-def ih_psrr(folder, env):
+def psrr_tones(env):
     ripple_mv = environment_number(env, "CUTLOSS_RIPPLE_MV", 10.0)
     cal_mv = environment_number(env, "CUTLOSS_CAL_MV", 10.0)
     if ripple_mv <= 0 or cal_mv <= 0:
         raise RecordError("CUTLOSS_RIPPLE_MV and CUTLOSS_CAL_MV must be positive")
+    return ripple_mv, cal_mv
 
-    charges = transfer_charges(read_record(folder / "psrr.txt"))
-    q = last_samples(charges, PSRR_SAMPLES, "psrr.txt")
-    amplitude = 2 * np.abs(np.fft.rfft(q)) / PSRR_SAMPLES * 1e15
-    gain = amplitude[CAL_BIN] / cal_mv
-    ripple_fc = amplitude[RIPPLE_BIN]
+
+def psrr_figures(ripple, calibration, ripple_mv, cal_mv, name):
+    """Supply rejection, calibration gain and ripple charge from two charge sequences."""
+    ripple_fc = (2 * np.abs(np.fft.rfft(ripple)) / PSRR_SAMPLES * 1e15)[RIPPLE_BIN]
+    gain = (2 * np.abs(np.fft.rfft(calibration)) / PSRR_SAMPLES * 1e15)[CAL_BIN] / cal_mv
     if gain <= 0 or ripple_fc <= 0:
-        raise RecordError("psrr.txt: the calibration or ripple bin is empty")
+        raise RecordError(f"{name}: the calibration or ripple bin is empty")
     referred_mv = ripple_fc / gain
+    return 20 * math.log10(ripple_mv / referred_mv), gain, ripple_fc
 
+
+def psrr_of_record(path, ripple_mv, cal_mv):
+    """Supply rejection, calibration gain and ripple charge of one psrr record."""
+    q = last_samples(transfer_charges(read_record(path)), PSRR_SAMPLES, path.name)
+    return psrr_figures(q, q, ripple_mv, cal_mv, path.name)
+
+
+def psrr_of_pair(folder, steering, ripple_mv, cal_mv):
+    """Supply rejection of one steering from its runs with the ripple at 0 and 180 degrees.
+
+    Half the difference of the two charge sequences is what the ripple causes, half the sum
+    holds the calibration tone and whatever does not follow the ripple's sign."""
+    names = [f"psrr_{steering}_{sign}.txt" for sign in ("pos", "neg")]
+    pos, neg = (last_samples(transfer_charges(read_record(folder / name)), PSRR_SAMPLES, name) for name in names)
+    return psrr_figures(0.5 * (pos - neg), 0.5 * (pos + neg), ripple_mv, cal_mv, " and ".join(names))
+
+
+def ih_psrr(folder, env):
+    """The worse of the two held steerings, and each of them."""
+    ripple_mv, cal_mv = psrr_tones(env)
+    direct = psrr_of_pair(folder, "direct", ripple_mv, cal_mv)
+    crossed = psrr_of_pair(folder, "crossed", ripple_mv, cal_mv)
+    worse = min(direct, crossed, key=lambda figures: figures[0])
     return [
-        ("psrr_db", 20 * math.log10(ripple_mv / referred_mv)),
+        ("psrr_db", worse[0]),
+        ("gain_fc_per_mv", worse[1]),
+        ("ripple_fc", worse[2]),
+        ("psrr_direct_db", direct[0]),
+        ("psrr_crossed_db", crossed[0]),
+        ("ripple_direct_fc", direct[2]),
+        ("ripple_crossed_fc", crossed[2]),
+    ]
+
+
+def ih_psrr_decided(folder, env):
+    """Steering taken from the comparator's decisions."""
+    ripple_mv, cal_mv = psrr_tones(env)
+    psrr_db, gain, ripple_fc = psrr_of_record(folder / "psrr.txt", ripple_mv, cal_mv)
+    return [
+        ("psrr_db", psrr_db),
         ("gain_fc_per_mv", gain),
         ("ripple_fc", ripple_fc),
     ]
@@ -275,6 +315,7 @@ BENCHES = {
     "modulator_dc": modulator_dc,
     "ih_thd": ih_thd,
     "ih_psrr": ih_psrr,
+    "ih_psrr_decided": ih_psrr_decided,
     "gm_cm_loop": gm_cm_loop,
     "ih_loss": ih_loss,
 }

@@ -31,6 +31,8 @@ THD_LEAD = 6
 PSRR_GAIN = 2e-15          # C/mV
 PSRR_CAL_MV = 10.0
 PSRR_DB = 35.0
+PSRR_DB_WORSE = 29.0       # the other steering of a held-steering case
+PSRR_SPUR = 5e-16          # C in the ripple bin that does not follow the ripple's sign
 PSRR_LEAD = 10
 TAIL_SHARE = 0.2           # charge arriving after PH2 falls
 
@@ -186,14 +188,15 @@ def spur_charges():
     return THD_AMPLITUDE * (np.sin(2 * np.pi * 3 * index / 64) + 1.5 * np.sin(2 * np.pi * 5 * index / 64))
 
 
-def psrr_ripple_charge():
-    return PSRR_GAIN * PSRR_CAL_MV * 10 ** (-PSRR_DB / 20)
+def psrr_ripple_charge(psrr_db=PSRR_DB):
+    return PSRR_GAIN * PSRR_CAL_MV * 10 ** (-psrr_db / 20)
 
 
-def psrr_charges():
+def psrr_charges(psrr_db=PSRR_DB, sign=1, spur=0.0):
     index = np.arange(PSRR_LEAD + 80)
     q = PSRR_GAIN * PSRR_CAL_MV * np.sin(2 * np.pi * 7 * index / 80 + 0.4)
-    q += psrr_ripple_charge() * np.sin(2 * np.pi * 4 * index / 80 + 1.1)
+    q += sign * psrr_ripple_charge(psrr_db) * np.sin(2 * np.pi * 4 * index / 80 + 1.1)
+    q += spur * np.sin(2 * np.pi * 4 * index / 80 + 2.0)
     q[:PSRR_LEAD] = 1e-12
     return q - 2e-15
 
@@ -489,6 +492,23 @@ def main():
     names[3:] = ["vprobep#branch", "vproben#branch"]
     write_record(CASES / "ih_psrr/tones/psrr.txt", names, columns)
     broken_set(CASES / "ih_psrr", CASES / "ih_psrr/tones", ["psrr.txt"], "v(ph1)")
+
+    # held steering: each steering with the ripple at 0 and 180 degrees, and a spur in the
+    # ripple bin that keeps its sign
+    def held(psrr_db, sign):
+        return charge_record(psrr_charges(psrr_db, sign, PSRR_SPUR))[1]
+
+    for case, direct, crossed in (("crossed_worse", PSRR_DB, PSRR_DB_WORSE), ("direct_worse", PSRR_DB_WORSE, PSRR_DB)):
+        for steering, level in (("direct", direct), ("crossed", crossed)):
+            for sign, name in ((1, "pos"), (-1, "neg")):
+                write_record(CASES / f"ih_psrr/held/{case}/psrr_{steering}_{name}.txt", names, held(level, sign))
+    for name, sign in (("direct_pos", 1), ("direct_neg", -1), ("crossed_pos", 1)):
+        write_record(CASES / f"ih_psrr/held/crossed_missing/psrr_{name}.txt", names, held(PSRR_DB, sign))
+    # both runs of each steering with the ripple at the same phase: nothing follows its sign
+    for name in ("direct_pos", "direct_neg", "crossed_pos", "crossed_neg"):
+        write_record(CASES / f"ih_psrr/held/one_phase/psrr_{name}.txt", names, held(PSRR_DB, 1))
+    broken_set(CASES / "ih_psrr/held", CASES / "ih_psrr/held/crossed_worse",
+               ["psrr_direct_pos.txt", "psrr_direct_neg.txt", "psrr_crossed_pos.txt", "psrr_crossed_neg.txt"], "v(ph1)")
 
     # COMMON-MODE LOOP
     frequency = loop_frequencies()
