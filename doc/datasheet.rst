@@ -95,7 +95,7 @@ Performance
 -----------
 
 Every figure below comes from one `.ci/run` in a clean clone with an empty HOME
-for commit 0214f9a (signoff run of signoff/cutloss.toml, SIGNOFF OPEN with only
+for commit 3a9afc4 (signoff run of signoff/cutloss.toml, SIGNOFF OPEN with only
 the pending rows failing, and signoff/cutloss_core.toml, SIGNOFF PASS). The
 transistor rows simulate the extracted cutloss_ih_core (C-only) with the other
 blocks as schematics, the model rows come from the real-number model fitted to
@@ -109,22 +109,28 @@ density_error (FS)              at most 0.02     0.0156    0.0156    0.0156    e
 model_agreement (FS)            at most 0.016    0.0078    0.0156    0.0078    model, extracted
 model_sndr, -6 dBFS (dB)        at least 46      52.7      49.3      52.4      model
 ih_thd (dBc)                    at most -50      -55.7     -56.6     -54.2     extracted
-ih_psrr (dB)                    at least 30      40.0      50.6      43.2      extracted
-ih_psrr, 10 mismatch samples    at least 30      11.0      \-        \-        extracted, unmet
+ih_psrr (dB)                    at least 30      52.3      53.7      51.0      extracted
+ih_psrr, 10 mismatch samples    at least 30      29.6      \-        \-        extracted, unmet
 comparator_delay (ns)           at most 10       1.14      2.19      0.76      schematic
 power (uW)                      at most 200      114.2     59.5      196.7     extracted
 gm_cm_stability (deg)           at least 60      78.0      79.5      77.6      extracted
 vicm_settled (mV)               within 40        9.3       -5.4      19.5      extracted
-technique_gain                  at most 0.7      0.76      0.41      0.73      extracted, unmet
+technique_gain                  at most 0.7      0.544     0.386     0.788     extracted, unmet
 clkgen_nonoverlap (ns)          at least 0.3     0.345     0.519     0.258     schematic, unmet
 clkgen_steering (ns)            at least 0.3     0.277     0.447     0.201     schematic, unmet
 ==============================  ===============  ========  ========  ========  ==============
 
 The specification gives power at typical. The ss_cold and ff_hot figures are
-the highest of the five inputs at those corners. The mismatch run of ih_psrr
-is at tt only, and 6 of its 10 samples are below 30 dB (11.0, 23.0, 27.4,
-27.4, 28.7 and 29.2 dB). technique_gain and the clkgen gaps are the project's
-own rows. The clkgen bench loads the phases with the cells they drive in the
+the highest of the five inputs at those corners. ih_psrr holds the DAC
+steering direct and crossed for the whole record, as a full-scale input does,
+and takes the ripple's charge from runs with the ripple at 0 and 180 degrees;
+the worse steering is given. Its mismatch run is at tt only, and 1 of its 10
+samples is below 30 dB (29.6 dB; the others 33.4 dB to 55.0 dB). With the
+steering taken from the comparator on an integrator that no DAC signal
+balances, the earlier fixture, the samples read 11.0 dB to 32.7 dB (the
+project's stretch row ih_psrr_decided). technique_gain is met at tt and
+ss_cold and missed at ff_hot. technique_gain and the clkgen gaps are the
+project's own rows. The clkgen bench loads the phases with the cells they drive in the
 modulator. All four stay on the pending list with their analysis in the
 design failures note.
 

@@ -803,6 +803,15 @@ be regenerated with every change to the lines it touches.
 Earlier CI runs
 ---------------
 
+- Commit 3a9afc4 (ih_psrr with the steering held and two ripple phases at
+  reltol 5e-5, ih_loss at 1e-4): 50.4 minutes of wall time and 379 minutes of
+  CPU, SIGNOFF OPEN for cutloss with only ih_psrr_mismatch (29.6 dB in sample 1),
+  technique_gain (0.788 at ff_hot), clkgen_nonoverlap and clkgen_steering
+  failing and the three planted faults caught, SIGNOFF PASS for cutloss_core.
+  Every other figure equal to the CI run of commit 0214f9a. The spec group
+  took 2841 s.
+- Commit 7c7fe49: 26.3 minutes of wall time, the same verdicts with
+  technique_gain failing at tt and ff_hot under the bench's earlier reltol.
 - Commit a68196f (hand-sized phase generator): the first eight modulator runs
   hit the bench's 40-minute time-out while other simulations shared the
   machine, and the run was stopped after 41 minutes. The run of commit
