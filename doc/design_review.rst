@@ -585,5 +585,5 @@ and Y carries a 1 MHz component of 0.36.
    * - A real conversion remains in both steerings
      - With the steering held, 5 of the 10 samples were below 30 dB in one steering or the other (worst 24.3 dB crossed, sample 5; 25.5 dB direct, sample 8), and one sample moved by up to 12.5 dB between the steerings. Cs and Cdac reset from a follower of a VDD tap
      - serious
-     - Two more parts of the figure were the bench's own: a time step that moved the PH2 fall with the ripple at reltol 5e-4, and a 0.035 fC spur of the sink pattern that is there without ripple. ih_psrr now runs at 5e-5 with the ripple at 0 and 180 degrees. What remains is 29.6 dB to 55.0 dB on the committed cells, one sample below 30 dB; mismatch on one device group at a time does not single out a group (Design failures, supply rejection over the mismatch run). Not fixed: ih_psrr_mismatch stays pending
+     - Two more parts of the figure were the bench's own: a time step that moved the PH2 fall with the ripple at reltol 5e-4, and a 0.035 fC spur of the sink pattern that is there without ripple. ih_psrr now runs at 5e-5 with the ripple at 0 and 180 degrees. What remains is 29.6 dB to 55.0 dB (CI run of commit 3a9afc4, extracted core), one sample below 30 dB; mismatch on one device group at a time does not single out a group (Design failures, supply rejection over the mismatch run). Not fixed: ih_psrr_mismatch stays pending
      - ih_psrr_mismatch, pending

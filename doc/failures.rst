@@ -511,7 +511,8 @@ measure the fixture or the simulator and not the integrate-and-hold:
 1. Decisions. The fixture's comparator decided on an integrator that no DAC
    signal balances, so the steering followed the ripple. ih_psrr now holds the
    steering, once direct and once crossed. On the extracted core at tt
-   (signoff sim of the held bench at reltol 5e-4, committed cells), that
+   (signoff sim of a scratch version of the held bench with one ripple phase
+   at reltol 5e-4, committed cells), that
    moved the samples to 16.7 dB to 51.0 dB, worse, because of the next item.
 
 2. Time step. With reltol 5e-4 the slow ramp of the phi2 timer crosses the
@@ -566,7 +567,8 @@ sample 2 still read 0.036 fC, about the spur itself.
 
 Attempts on the held bench, scratch edits of the extracted core's netlist of
 each sample, 5e-5, one ripple phase, worse steering of samples 1, 2, 5 and 7
-(23.8, 25.4, 30.4 and 26.2 dB as committed):
+(23.8, 25.4, 30.4 and 26.2 dB with the cells unchanged, signoff sim of a scratch
+version of the held bench with one ripple phase at 5e-5, extracted core):
 
 - Signal and DAC Gm input devices at four times their width (the same
   currents): 28.2, 27.5, 34.8 and 23.3 dB.

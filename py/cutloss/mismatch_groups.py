@@ -52,10 +52,6 @@ GROUPS = [
 ]
 
 
-def local_name(path):
-    return path.name
-
-
 def scaled_kit_file(path):
     """A copy of one kit file whose listed device cells scale their draws by mmk."""
     lines = path.read_text().splitlines()
@@ -83,7 +79,7 @@ def redirected(path, changed):
     """A copy of a kit file with its relative includes made absolute, the changed one local."""
     def include(match):
         target = (path.parent / match.group(2)).resolve()
-        name = local_name(changed) if target == changed.resolve() else str(target)
+        name = changed.name if target == changed.resolve() else str(target)
         return f'{match.group(1)}"{name}"'
     return re.sub(r'^(\.include\s+)"?([^"\s]+)"?', include, path.read_text(), flags=re.M | re.I)
 
@@ -194,9 +190,9 @@ def main(argv):
         raise SystemExit(f"unknown groups {sorted(unknown)}")
     target.mkdir(parents=True, exist_ok=True)
     for path in KIT_FILES:
-        (target / local_name(path)).write_text(scaled_kit_file(path))
+        (target / path.name).write_text(scaled_kit_file(path))
     for path, changed in PARENTS.items():
-        (target / local_name(path)).write_text(redirected(path, changed))
+        (target / path.name).write_text(redirected(path, changed))
 
     cells_text = (sample / "cells.spice").read_text()
     deck_text = (sample / "run.sp").read_text()
@@ -205,15 +201,15 @@ def main(argv):
     (target / "cells.spice").write_text(cells)
     deck, _ = rewrite(deck_text, enabled, defined)
     for path in list(KIT_FILES) + list(PARENTS):
-        deck = deck.replace(f".include {path}\n", f".include {local_name(path)}\n")
+        deck = deck.replace(f".include {path}\n", f".include {path.name}\n")
     deck = deck.replace(".include cells.spice", params + ".include cells.spice", 1)
     if steering in ("direct", "crossed"):
         # drop each tran whose record belongs to the other steering
         lines = deck.splitlines()
+        other = "crossed" if steering == "direct" else "direct"
         keep = []
         for i, line in enumerate(lines):
             following = lines[i + 1] if i + 1 < len(lines) else ""
-            other = "crossed" if steering == "direct" else "direct"
             if line.startswith("tran ") and following.startswith(f"wrdata psrr_{other}"):
                 continue
             if line.startswith(f"wrdata psrr_{other}"):
