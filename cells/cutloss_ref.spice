@@ -1,7 +1,7 @@
 .subckt cutloss_ref VDD VSS RST VCM REFP REFN VSCM VICM VRS VBN
 
 * MAIN DIVIDER
-* Taps from VSS, in units of 1/80 VDD: VICM 12, REFN 31, VCM 36, REFP 41, VRSG 75.
+* Taps from VSS, in units of 1/80 VDD: VICM 12, REFNT 31, VCMT 36, REFPT 41, VRSG 75.
 XRU01 VSS t1 VSS sky130_fd_pr__res_high_po_0p69 l=4.8  $ unit of 2.8k, 80 units carry 8 uA
 XRU02 t1 t2 VSS sky130_fd_pr__res_high_po_0p69 l=4.8  $ matches XRU01
 XRU03 t2 t3 VSS sky130_fd_pr__res_high_po_0p69 l=4.8  $ matches XRU01
@@ -32,18 +32,18 @@ XRU27 t26 t27 VSS sky130_fd_pr__res_high_po_0p69 l=4.8  $ matches XRU01
 XRU28 t27 t28 VSS sky130_fd_pr__res_high_po_0p69 l=4.8  $ matches XRU01
 XRU29 t28 t29 VSS sky130_fd_pr__res_high_po_0p69 l=4.8  $ matches XRU01
 XRU30 t29 t30 VSS sky130_fd_pr__res_high_po_0p69 l=4.8  $ matches XRU01
-XRU31 t30 REFN VSS sky130_fd_pr__res_high_po_0p69 l=4.8  $ matches XRU01
-XRU32 REFN t32 VSS sky130_fd_pr__res_high_po_0p69 l=4.8  $ matches XRU01
+XRU31 t30 REFNT VSS sky130_fd_pr__res_high_po_0p69 l=4.8  $ matches XRU01
+XRU32 REFNT t32 VSS sky130_fd_pr__res_high_po_0p69 l=4.8  $ matches XRU01
 XRU33 t32 t33 VSS sky130_fd_pr__res_high_po_0p69 l=4.8  $ matches XRU01
 XRU34 t33 t34 VSS sky130_fd_pr__res_high_po_0p69 l=4.8  $ matches XRU01
 XRU35 t34 t35 VSS sky130_fd_pr__res_high_po_0p69 l=4.8  $ matches XRU01
-XRU36 t35 VCM VSS sky130_fd_pr__res_high_po_0p69 l=4.8  $ matches XRU01
-XRU37 VCM t37 VSS sky130_fd_pr__res_high_po_0p69 l=4.8  $ matches XRU01
+XRU36 t35 VCMT VSS sky130_fd_pr__res_high_po_0p69 l=4.8  $ matches XRU01
+XRU37 VCMT t37 VSS sky130_fd_pr__res_high_po_0p69 l=4.8  $ matches XRU01
 XRU38 t37 t38 VSS sky130_fd_pr__res_high_po_0p69 l=4.8  $ matches XRU01
 XRU39 t38 t39 VSS sky130_fd_pr__res_high_po_0p69 l=4.8  $ matches XRU01
 XRU40 t39 t40 VSS sky130_fd_pr__res_high_po_0p69 l=4.8  $ matches XRU01
-XRU41 t40 REFP VSS sky130_fd_pr__res_high_po_0p69 l=4.8  $ matches XRU01
-XRU42 REFP t42 VSS sky130_fd_pr__res_high_po_0p69 l=4.8  $ matches XRU01
+XRU41 t40 REFPT VSS sky130_fd_pr__res_high_po_0p69 l=4.8  $ matches XRU01
+XRU42 REFPT t42 VSS sky130_fd_pr__res_high_po_0p69 l=4.8  $ matches XRU01
 XRU43 t42 t43 VSS sky130_fd_pr__res_high_po_0p69 l=4.8  $ matches XRU01
 XRU44 t43 t44 VSS sky130_fd_pr__res_high_po_0p69 l=4.8  $ matches XRU01
 XRU45 t44 t45 VSS sky130_fd_pr__res_high_po_0p69 l=4.8  $ matches XRU01
@@ -83,12 +83,51 @@ XRU78 t77 t78 VSS sky130_fd_pr__res_high_po_0p69 l=4.8  $ matches XRU01
 XRU79 t78 t79 VSS sky130_fd_pr__res_high_po_0p69 l=4.8  $ matches XRU01
 XRU80 t79 VDD VSS sky130_fd_pr__res_high_po_0p69 l=4.8  $ matches XRU01
 
-* VSCM is taken from VCM through one short segment so that Gm kickback does not reach the input driver.
-XRS VCM VSCM VSS sky130_fd_pr__res_high_po_0p69 l=1  $ gate load only, no drop
+* REFERENCE FILTERS
+* VCM, REFP and REFN drive only gates (the DAC Gm inputs, the driver's reference), so each tap
+* reaches its output through a 0.64 MOhm resistor and a 1 pF MOS capacitor to VSS. The levels
+* stay ratiometric, while supply ripple at 1 MHz on the taps is cut to about a fifth. Common-mode
+* ripple on the DAC Gm inputs is what mismatch of the Gm cells turns into differential charge.
+XRFM VCMT VCM VSS sky130_fd_pr__res_xhigh_po_0p35 l=87  $ 0.64 MOhm at tt with the narrow-width term
+XRFP REFPT REFP VSS sky130_fd_pr__res_xhigh_po_0p35 l=87  $ matches XRFM
+XRFN REFNT REFN VSS sky130_fd_pr__res_xhigh_po_0p35 l=87  $ matches XRFM
+XCFM1 VSS VCM VSS VSS sky130_fd_pr__nfet_01v8 w=8.5 l=8.5 ad=2.47 as=2.47 pd=17.58 ps=17.58  $ 0.5 pF, inverted at 0.39 VDD and above
+XCFM2 VSS VCM VSS VSS sky130_fd_pr__nfet_01v8 w=8.5 l=8.5 ad=2.47 as=2.47 pd=17.58 ps=17.58  $ matches XCFM1
+XCFP1 VSS REFP VSS VSS sky130_fd_pr__nfet_01v8 w=8.5 l=8.5 ad=2.47 as=2.47 pd=17.58 ps=17.58  $ matches XCFM1
+XCFP2 VSS REFP VSS VSS sky130_fd_pr__nfet_01v8 w=8.5 l=8.5 ad=2.47 as=2.47 pd=17.58 ps=17.58  $ matches XCFM1
+XCFN1 VSS REFN VSS VSS sky130_fd_pr__nfet_01v8 w=8.5 l=8.5 ad=2.47 as=2.47 pd=17.58 ps=17.58  $ matches XCFM1
+XCFN2 VSS REFN VSS VSS sky130_fd_pr__nfet_01v8 w=8.5 l=8.5 ad=2.47 as=2.47 pd=17.58 ps=17.58  $ matches XCFM1
 
-* TAP DECOUPLING
-XCP VDD REFP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 0.5 pF, inverted at 0.51 VDD
-XCN VDD REFN VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 0.5 pF, matches REFP
+* FILTER PRECHARGE
+* The 224k divider cannot charge the filter capacitors within the reset. While RST is high a
+* second string of 32k, switched at both ends, holds the three taps, and a gate across each
+* filter resistor passes the tap to its output. Its segments are 31, 5, 5 and 39 of 80 parts with
+* the kit's end resistance included. When RST is low the gates across the resistors see no DC
+* drop, and the leakage of the string's gates lands on the taps, not on the filtered outputs.
+XMPP pt RSTB VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ about 110 Ohm, a third of a part
+XMPN pb RST VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ about 60 Ohm
+XRPA pb pn VSS sky130_fd_pr__res_high_po_0p69 l=25.57  $ 31 parts of 80
+XRPB pn pm VSS sky130_fd_pr__res_high_po_0p69 l=3.19  $ 5 parts
+XRPC pm pp VSS sky130_fd_pr__res_high_po_0p69 l=3.19  $ 5 parts
+XRPD pp pt VSS sky130_fd_pr__res_high_po_0p69 l=32.45  $ 39 parts
+XGMN pm RST VCMT VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ low threshold, so the gate passes mid-rail at ss_cold
+XGMP pm RSTB VCMT VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ about 6k at REFP at ss_cold
+XGPN pp RST REFPT VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ matches XGMN
+XGPP pp RSTB REFPT VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ matches XGMP
+XGNN pn RST REFNT VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ matches XGMN
+XGNP pn RSTB REFNT VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ matches XGMP
+XBMN VCMT RST VCM VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ matches XGMN
+XBMP VCMT RSTB VCM VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ matches XGMP
+XBPN REFPT RST REFP VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ matches XGMN
+XBPP REFPT RSTB REFP VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ matches XGMP
+XBNN REFNT RST REFN VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ matches XGMN
+XBNP REFNT RSTB REFN VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ matches XGMP
+
+* VSCM is taken from the unfiltered tap through one short segment, so that the replica's offset
+* current through its triode load does not move VCM, and Gm kickback does not reach the driver.
+XRS VCMT VSCM VSS sky130_fd_pr__res_high_po_0p69 l=1  $ gate load only, no drop
+
+* VICM DECOUPLING
 XCI1 VDD VICM VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 1 pF in two, to VDD like Ci
 XCI2 VDD VICM VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ matches XCI1
 

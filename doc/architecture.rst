@@ -36,6 +36,15 @@ VBN       diode      gate bias of the common-mode sinks, a resistor-fed
                      diode of about 2.5 uA
 ========  =========  ==================================================
 
+VCM, REFP and REFN leave cutloss_ref through a low-pass filter each (a kit
+poly resistor of 0.64 MOhm at tt, 0.55 to 0.74 MOhm over the corners, and a
+1 pF MOS capacitor to VSS, a pole near 200 kHz with the gate loads). VSCM
+stays on the unfiltered VCM tap, because the replica's triode load carries the
+balance amplifier's offset current into it. While RST is high a second string
+of 32 kOhm holds the three taps and a transmission gate across each filter
+resistor passes them to the outputs, so the levels are within 1.4 % of full
+scale and 5 mV of VCM when RST falls, and the slow pole trims the rest.
+
 Full scale (FS) is REFP - REFN = 0.125 VDD differential peak (225 mV at
 1.8 V). An input x is INP = VCM + x FS/2, INN = VCM - x FS/2.
 
@@ -245,7 +254,7 @@ cutloss_ih_core VDD VSS INP INN DINP DINN VSCM GMP GMN GDP GDN CSP CSN CDP CDN  
 cutloss_ih_sw   VDD VSS PH1 PH1B PH2 PH2D PH2X PHR PHRB RST GMP GMN GDP GDN    phi2 transfer and steering, phiR reset,
                 CSP CSN CDP CDN CIP CIN VRS VICM                               Gm output shorts, RST precharge
 cutloss_dac     VDD VSS PH2 Y YB PH2D PH2X                                     steering of the phi2 DAC transfer
-cutloss_ref     VDD VSS RST VCM REFP REFN VSCM VICM VRS VBN                    divider, VRS follower, RST branch
+cutloss_ref     VDD VSS RST VCM REFP REFN VSCM VICM VRS VBN                    divider, reference filters, VRS follower, RST branches
 cutloss_comp    VDD VSS CKC PH1 RST INP INN Y YB BS                            StrongARM, NAND latch, BS retimed at PH1
 cutloss_cmcomp  VDD VSS CKC RST INP INN REF Y                                  common-mode StrongARM and latch
 cutloss_cm      VDD VSS PH1 RST EN CIP CIN VBN                                 switched sinks with swap flip-flop
@@ -288,3 +297,9 @@ Changes from the architecture of the specification
    and no junction capacitance, and the delay chain cost most of the
    simulator's time points. The comparators, the common-mode swap logic and
    the DAC steering still use kit cells.
+9. VCM, REFP and REFN are low-pass filtered in cutloss_ref, with a switched
+   precharge string while RST is high. Supply ripple on the divider taps is
+   common-mode ripple on the DAC Gm inputs, and the mismatch of the Gm cells
+   turns it into differential charge (Design failures, ripple on the
+   reference taps). Every level these filters feed is a gate, so they carry
+   no DC drop.

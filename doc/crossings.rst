@@ -34,10 +34,25 @@ ih_thd      thd_dbc           at most -50 dBc  -57.2   -57.02   -55.87      -55.
 ih_loss     loss_ratio        at most 0.7      0.5787  0.3368   **0.9367**  0.6233     **0.8723**  **0.7681**  0.5282   0.4473    **0.783**
 ==========  ================  ===============  ======  =======  ==========  =========  ==========  ==========  =======  ========  =========
 
-Every block works at every crossing. Only the loss gain of the MOSCAP
-technique (technique_gain) misses, at ff_hot and at the three fast crossings,
-because the sampling MOSCAP keeps most of its capacitance at VICM with the low
-fast-corner threshold. It is on the pending list already.
+Every block works at every crossing. In that run the loss gain of the MOSCAP
+technique (technique_gain) missed at ff_hot and at the three fast crossings,
+but its MIM reference was then a fixed 7.2 um square, which the capacitor
+corner moves by -13 % to +14 % while the MOSCAP hardly moves. With the MIM
+sized at each corner to the MOSCAP's phi1 capacitance (Design failures, loss
+gain at ff_hot), ih_loss was rerun at the six crossings (signoff sim of
+crossings/cutloss_crossings.toml, committed cells with the reference filters,
+extracted core, reltol 1e-4):
+
+===========  =========  ==========  =========  =======  ========  =========
+Figure       ss_hot_lv  ff_cold_hv  ff_hot_lv  tt_cold  ss_lowrc  ff_highrc
+===========  =========  ==========  =========  =======  ========  =========
+loss_moscap  0.0208     0.0174      0.0219     0.0159   0.0148    0.0231
+loss_mim     0.0358     0.0343      0.0359     0.0345   0.0352    0.0342
+loss_ratio   0.580      0.509       0.609      0.462    0.420     0.678
+===========  =========  ==========  =========  =======  ========  =========
+
+technique_gain is then met at every crossing, with the least margin at
+ff_highrc, as at ff_hot.
 
 The clkgen and comparator figures are the same at ss_cold and ss_lowrc, and at
 ff_hot and ff_highrc, because those blocks hold no kit resistor or capacitor.
@@ -94,5 +109,5 @@ offset), which has not been run at the crossings.
 Not run yet
 -----------
 
-- The block runs above predate the 7 uA common-mode sinks and the steering gap
-  row (clkgen_steering).
+- The block runs above, but for ih_loss, predate the 7 uA common-mode sinks,
+  the steering gap row (clkgen_steering) and the reference filters.

@@ -587,3 +587,49 @@ and Y carries a 1 MHz component of 0.36.
      - serious
      - Two more parts of the figure were the bench's own: a time step that moved the PH2 fall with the ripple at reltol 5e-4, and a 0.035 fC spur of the sink pattern that is there without ripple. ih_psrr now runs at 5e-5 with the ripple at 0 and 180 degrees. What remains is 29.6 dB to 55.0 dB (CI run of commit 3a9afc4, extracted core), one sample below 30 dB; mismatch on one device group at a time does not single out a group (Design failures, supply rejection over the mismatch run). Not fixed: ih_psrr_mismatch stays pending
      - ih_psrr_mismatch, pending
+
+Review of the reference filters
+-------------------------------
+
+VCM, REFP and REFN were given an RC low-pass each in cutloss_ref, so that supply
+ripple on the divider taps no longer reaches the DAC Gm inputs as common-mode
+ripple. A reviewer who had no part in the change read the specification, the
+changed plan and the first netlist, in which a transmission gate shorted each
+filter resistor during RST and VSCM followed the filtered VCM. The reviewer ran
+scratch decks of cutloss_ref at tt, ss_cold and ff_hot with the Gm inputs as
+loads, and reasoned the rest. The netlist was then changed as the table says.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 30 8 25 15
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - Reset does not settle the filtered levels
+     - The filter capacitors hung on the divider taps through the gates, so at the fall of RST VCM was 105 mV to 132 mV low and REFP - REFN 6.5 % to 9.4 % of full scale low, and VCM came within 1 mV only after about 6 us
+     - should fix
+     - A second string of 32k, switched at both ends, holds the taps during RST, and the gates across the filter resistors pass them to the outputs. A scratch run of the cell with the Gm gate loads gives REFP - REFN 0.9 %, 1.1 % and 1.4 % low at the fall of RST at tt, ss_cold and ff_hot, 0.07 %, 0.32 % and 0.04 % at 1.6 us, and VCM within 5 mV at the fall and 1.3 mV at 1.6 us
+     - modulator_dc (density_error, vicm_settled) at every corner
+   * - The reset gates do not pass REFP at ss_cold
+     - A gate of nfet_01v8 and pfet_01v8 at 2/0.15 um measured 108 kOhm at REFP (0.83 V) at ss_cold
+     - should fix
+     - The gates are nfet_01v8_lvt 2/0.15 um and pfet_01v8_lvt 4/0.35 um, about 6 kOhm at REFP at ss_cold by the reviewer's run. Their injection was not measured apart, it is inside the figures above
+     - modulator_dc at ss_cold
+   * - The replica's offset current moves VCM
+     - The triode load of the replica output carries the balance amplifier's offset into VSCM; through the filter resistor, 5 mV of offset in both replicas moved VCM by 22 mV at tt, against 1.6 mV from the bare tap
+     - should fix
+     - VSCM is taken from the unfiltered tap, so nothing but gates loads the filtered outputs
+     - netlist
+   * - Ripple of the reference itself
+     - The filter leaves REFP - REFN ripple at 0.017 to 0.025 of the supply ripple; counted as supply rejection of the DAC it would be 32 dB to 36 dB
+     - minor
+     - The reference is ratiometric by design and the supply-rejection row is that of the integrate-and-hold, so ih_psrr ties the DAC Gm inputs to VCM and this ripple is not in its figure. In the modulator it is a ripple of the full scale, less than before the filter
+     - not covered, listed in Design failures
+   * - Filter resistor value
+     - The kit model gives 0.64 MOhm at tt, 0.74 MOhm at ss_cold and 0.55 MOhm at ff_hot, not 0.5 MOhm
+     - minor
+     - Comments and plan corrected
+     - netlist

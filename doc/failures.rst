@@ -620,6 +620,74 @@ devices at four times their width gave 31.1 dB, and the balance amplifier's tail
 at four times its width 32.7 dB. Neither was run over the other samples or at
 the corners, and neither was taken. The row stays pending.
 
+Ripple on the reference taps
+----------------------------
+
+The conversion in sample 1 was found by quieting one level of cutloss_ref at a
+time, on the signoff-written netlist of sample 1 of ih_psrr (steering direct,
+both ripple phases, reltol 5e-5, scratch runs with ideal ripple-free sources,
+extracted core):
+
+==================================================  ==========  ============  ==============
+Ripple-free                                         psrr        1 MHz charge  common mode a
+                                                                (diff)        side
+==================================================  ==========  ============  ==============
+nothing (as in CI)                                  29.6 dB     0.033 fC      2.85 fC
+the whole of cutloss_ref                            32.3 dB     0.024 fC      1.83 fC
+the gate of the VRS follower                        30.1 dB     0.031 fC      1.18 fC
+VICM                                                31.6 dB     0.026 fC      3.05 fC
+VCM, and with it VSCM and the DAC Gm inputs         37.0 dB     0.014 fC      2.70 fC
+the DAC Gm inputs alone                             48.0 dB     0.004 fC      3.90 fC
+==================================================  ==========  ============  ==============
+
+The run with VSCM alone ripple-free stopped twice with a time step too small
+and was not used. The common-mode charge does not decide the figure: quieting
+the VRS follower removed 60 % of it and moved the figure by 0.5 dB. What
+converts is the common-mode ripple on the inputs of the DAC Gm cell (0.45 of
+the supply ripple from the VCM tap in the fixture, REFP and REFN in the
+modulator), which the mismatch of the Gm cells turns into differential
+current, while the signal inputs are quiet.
+
+VCM, REFP and REFN now leave cutloss_ref through an RC low-pass each
+(0.64 MOhm, 1 pF), with a switched precharge string during RST, and VSCM
+stays on the unfiltered tap (Design review, review of the reference filters).
+An AC run of the cell with its gate loads gives 0.082 of the supply ripple on
+VCM at 1 MHz at tt (0.45 at the tap), 0.070 and 0.053 on REFP and REFN and
+0.017 on REFP - REFN, with much the same at ss_cold and ff_hot. signoff sim
+of ih_psrr over the 10 samples at tt (committed cells, extracted core):
+
+============  ===========  ===========  ===========
+Sample        direct       crossed      psrr_db
+============  ===========  ===========  ===========
+no mismatch   50.6 dB      59.0 dB      50.6 dB
+sample 1      36.6 dB      32.1 dB      32.1 dB
+sample 2      41.0 dB      34.6 dB      34.6 dB
+sample 3      42.7 dB      39.5 dB      39.5 dB
+sample 4      49.9 dB      50.0 dB      49.9 dB
+sample 5      44.0 dB      43.0 dB      43.0 dB
+sample 6      49.0 dB      49.4 dB      49.0 dB
+sample 7      44.2 dB      41.3 dB      41.3 dB
+sample 8      34.5 dB      46.8 dB      34.5 dB
+sample 9      49.4 dB      50.0 dB      49.4 dB
+sample 10     41.4 dB      40.1 dB      40.1 dB
+============  ===========  ===========  ===========
+
+ih_psrr_mismatch is met in every sample (32.1 dB at worst), and 6 of the 10
+samples reach the 40 dB stretch row. The filter does nothing for the ripple of
+the full scale itself: REFP - REFN still carries 0.017 of the supply ripple,
+which ih_psrr does not see because its DAC Gm inputs both sit at VCM. In the
+modulator that is a ripple of the DAC gain, listed as reference_ripple.
+VRS was not changed (vrs_tracking).
+
+The first two netlists of the filter lost the two VICM decoupling capacitors
+in the edit. The clocked common-mode comparator then kicked VICM by up to 150 mV
+within a cycle, its threshold rose by about 50 mV, and modulator_dc at ss_cold
+(x = 0.5) held the integrating common mode 61 mV above VICM at cycle 33 against
+-5 mV before (vicm_settled missed). A 60-cycle run with the inner levels saved
+showed the sinks enabled only above 0.30 V. The capacitors are back, and the
+same run gives -8.9 mV. Two runs of ih_psrr over the samples on those
+netlists were stopped and are not quoted.
+
 Loss gain at ff_hot
 -------------------
 
@@ -663,6 +731,65 @@ fixtures side by side, and the phi2 bias of the MOSCAPs that would set their
 phi2 capacitance alike at every corner was not built. The fast crossings were
 not rerun. model_loss, which gives the model its loss, still runs at 2e-3
 (listed as model_loss_tolerance).
+
+The MIM reference was not of equal capacitance. ih_loss compared the MOSCAP
+arrays with MIM units of a fixed 7.2 um side, drawn for the phi1 capacitance
+at tt. The kit's MIM capacitance moves with the capacitor corner while the
+MOSCAP's phi1 capacitance hardly moves (single-device AC runs at 0.8 V of the
+signoff-written decks' models): the 7.2 um MIM is 93.7, 108.0 and 123.6 fF at
+ff_hot, tt and ss_cold, the 3.9/3.9 um MOSCAP 111.1, 111.6 and 111.8 fF. At
+ff_hot the reference was 16 % smaller than the capacitor it stood for, so it
+lost less and the ratio read high; at ss_cold it was 11 % larger and the
+ratio read low. ih_loss now sets the MIM side at the corner of the run: two
+AC runs of a probe MIM unit give the root of its capacitance as a line in
+the side, a third confirms the match with a probe MOSCAP unit at 0.8 V, and
+the measurement fails if the two differ by more than 1 % (c_moscap_phi1_ff
+and c_mim_ff are printed). The sides came out at 7.32, 6.84 and 7.85 um.
+signoff sim of ih_loss (committed cells, extracted core, reltol 1e-4) then
+gives:
+
+===========  ===========  ==========  ==========  ===================
+Corner       loss_moscap  loss_mim    loss_ratio  loss_ratio, 7.2 um
+===========  ===========  ==========  ==========  ===================
+tt           0.0181       0.0343      0.529       0.544
+ss_cold      0.0149       0.0354      0.421       0.386
+ff_hot       0.0230       0.0340      0.678       0.788
+===========  ===========  ==========  ==========  ===================
+
+The loss by mechanism, both fixtures side by side, comes from scratch runs of
+the same decks with the matched sides and a zero-volt probe in every branch
+that meets CIP or CIN (the Ci array, the phi2 and reset switches that bring
+Cs and Cdac, the common-mode comparator, the sinks and the decision
+comparator). Each branch's differential charge over one cycle, from one PH2
+fall to the next, was fitted against CIP - CIN at the start of the cycle over
+55 decaying cycles; the slope is the capacitance that the branch takes from
+the integrator a cycle, and the slopes add up to the Ci array's own within
+1 %:
+
+===========  ========  ==================  ===========  ===========
+Corner       Fixture   Cs, Cdac, switches  sinks        comparator
+===========  ========  ==================  ===========  ===========
+tt           MOSCAP    110.4 fF            38.0 fF      -1.3 fF
+tt           MIM       226.2 fF            32.3 fF      -2.9 fF
+ss_cold      MOSCAP    89.4 fF             20.2 fF      -0.7 fF
+ss_cold      MIM       226.0 fF            37.8 fF      -3.5 fF
+ff_hot       MOSCAP    143.5 fF            40.7 fF      -2.0 fF
+ff_hot       MIM       224.6 fF            35.5 fF      -3.0 fF
+===========  ========  ==================  ===========  ===========
+
+The common-mode comparator takes under 0.05 fF. The transfer path alone
+gives 0.49, 0.40 and 0.64 MOSCAP against MIM, which is the C-V ratio of the
+sampling MOSCAP at VICM with the junctions and wiring added to both. The
+sinks take a quarter of the MOSCAP loss at tt and ff_hot: they remove about
+100 to 133 fC a side each cycle, and that charge rises by about 0.3 of itself
+a volt of CIP or CIN, from their drain capacitance, charged to the node at
+each enable and emptied between, and from their output conductance (a
+single-sink scratch run at tt: 75 fF of slope for an enable of 20 ns, 28 fF
+of it from the DC output conductance). No other mechanism adds loss to the
+MOSCAP fixture. A scratch run of the old deck with VICM at 0.125 VDD at
+ff_hot left loss_moscap at 0.0234 and raised loss_mim from 0.0292 to 0.0313,
+as the sinks, enabled more often, leaked more in both fixtures. The sinks
+were not changed. The fast crossings are in Crossings.
 
 Common-mode sinks short of capacity at ff_hot
 ---------------------------------------------

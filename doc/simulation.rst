@@ -50,8 +50,10 @@ ih_psrr_decided
 
 ih_loss
     The same fixture twice, with the MOSCAP arrays and with MIM capacitors of
-    equal phi1 capacitance, decaying with zero input. Prints loss_moscap,
-    loss_mim and loss_ratio.
+    equal phi1 capacitance, decaying with zero input. The MIM side is set at
+    the corner of the run from AC runs of one MOSCAP unit and one MIM unit at
+    0.8 V, and the run fails if they differ by more than 1 %. Prints
+    loss_moscap, loss_mim, loss_ratio, c_moscap_phi1_ff and c_mim_ff.
 
 gm_cm_loop
     cutloss_ih_core with its bootstrapped switches and cutloss_ih_sw, both

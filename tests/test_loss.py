@@ -11,6 +11,12 @@ def test_fitted_loss(figures, generator):
     assert result["loss_ratio"] == pytest.approx(generator.LOSS["moscap"] / generator.LOSS["mim"], rel=1e-3)
 
 
+def test_reference_capacitances_printed(figures, generator):
+    result = figures("ih_loss", "ih_loss/decay")
+    assert result["c_moscap_phi1_ff"] == pytest.approx(generator.LOSS_CAPS["moscap"] * 1e15, rel=1e-6)
+    assert result["c_mim_ff"] == pytest.approx(generator.LOSS_CAPS["mim"] * 1e15, rel=1e-6)
+
+
 def test_loss_sampled_after_transfer(figures, generator, swapped_edges):
     result = figures("ih_loss", "ih_loss/decay")
     assert result["loss_moscap"] < 0.9 * generator.LOSS["moscap"]
@@ -30,6 +36,8 @@ def test_first_two_samples_are_skipped(figures, generator, monkeypatch):
     ("ih_loss/garbled", "non-numeric"),
     ("ih_loss/nan", "NaN"),
     ("ih_loss/truncated", "truncated"),
+    ("ih_loss/missing_caps", "loss_caps.txt: file not found"),
+    ("ih_loss/unequal_caps", "93.70 fF against 111.10 fF"),
 ])
 def test_loss_failures(figures, case, message):
     with pytest.raises(RecordError, match=message):

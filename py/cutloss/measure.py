@@ -22,6 +22,7 @@ LOSS_SKIP = 2
 # Integrating common-mode target as a fraction of VDD
 VICM_RATIO = 0.15
 LOSS_MIN_SAMPLES = 4
+LOSS_MIM_MATCH = 0.01      # the MIM reference must hold the MOSCAP's phi1 capacitance within 1 %
 
 
 # ENVIRONMENT
@@ -303,12 +304,26 @@ def loss_per_cycle(record):
     return 1.0 - math.exp(slope)
 
 
+def reference_capacitances(record):
+    """phi1 capacitance of one sampling MOSCAP and of the MIM unit that stands for it, in fF."""
+    name = record.path.name
+    moscap, mim = (float(record.column(column)[-1]) for column in ("c_moscap_phi1", "c_mim"))
+    if moscap <= 0 or mim <= 0:
+        raise RecordError(f"{name}: capacitances {moscap:.3g} F and {mim:.3g} F must be positive")
+    if abs(mim / moscap - 1) > LOSS_MIM_MATCH:
+        raise RecordError(f"{name}: the MIM unit is {mim * 1e15:.2f} fF against {moscap * 1e15:.2f} fF "
+                          f"of the MOSCAP in phi1, so the ratio would compare unequal capacitors")
+    return moscap * 1e15, mim * 1e15
+
+
 def ih_loss(folder, env):
+    c_moscap, c_mim = reference_capacitances(read_record(folder / "loss_caps.txt"))
     records = [read_record(folder / name) for name in ("loss_moscap.txt", "loss_mim.txt")]
     moscap, mim = (loss_per_cycle(record) for record in records)
     if mim <= 0:
         raise RecordError(f"loss_mim.txt: loss {mim:.3g} is not positive, so no ratio can be formed")
-    return [("loss_moscap", moscap), ("loss_mim", mim), ("loss_ratio", moscap / mim)]
+    return [("loss_moscap", moscap), ("loss_mim", mim), ("loss_ratio", moscap / mim),
+            ("c_moscap_phi1_ff", c_moscap), ("c_mim_ff", c_mim)]
 
 
 BENCHES = {

@@ -46,6 +46,8 @@ LOSS = {"moscap": 0.012, "mim": 0.028}
 LOSS_START = 0.1
 LOSS_KICK = 0.02           # added between transfers, seen only at PH2 rising edges
 LOSS_CYCLES = 40
+LOSS_CAPS = {"moscap": 111.1e-15, "mim": 111.3e-15}   # phi1 capacitance of the MOSCAP unit and its MIM reference
+LOSS_CAPS_UNEQUAL = 93.7e-15                          # a MIM reference 16 % below the MOSCAP
 
 # REFERENCE COMPARISON
 REFERENCE_CYCLES = 40
@@ -212,6 +214,11 @@ def two_pole(frequency, gain, first, second):
 
 def loop_record(ratio, frequency):
     return ["frequency", "l", "l"], [frequency, ratio.real, ratio.imag]
+
+
+def caps_record(moscap, mim):
+    """The one-point AC record in which ih_loss writes the phi1 capacitances and the MIM side."""
+    return ["frequency", "c_moscap_phi1", "c_mim", "mim_side"], [[1e6], [moscap], [mim], [7.85]]
 
 
 def loss_record(loss, cycles=LOSS_CYCLES, offset=0.0):
@@ -537,7 +544,14 @@ def main():
         write_record(CASES / f"ih_loss/short/loss_{name}.txt", *loss_record(loss, cycles=5))
         write_record(CASES / f"ih_loss/sign_change/loss_{name}.txt", *loss_record(loss, offset=0.08))
     write_record(CASES / "ih_loss/missing_file/loss_moscap.txt", *loss_record(LOSS["moscap"]))
-    broken_set(CASES / "ih_loss", CASES / "ih_loss/decay", ["loss_moscap.txt", "loss_mim.txt"], "cin",
+    for case in ("decay", "short", "sign_change", "missing_file", "missing_caps", "unequal_caps"):
+        mim = LOSS_CAPS_UNEQUAL if case == "unequal_caps" else LOSS_CAPS["mim"]
+        if case != "missing_caps":
+            write_record(CASES / f"ih_loss/{case}/loss_caps.txt", *caps_record(LOSS_CAPS["moscap"], mim))
+        if case in ("missing_caps", "unequal_caps"):
+            for name, loss in LOSS.items():
+                write_record(CASES / f"ih_loss/{case}/loss_{name}.txt", *loss_record(loss))
+    broken_set(CASES / "ih_loss", CASES / "ih_loss/decay", ["loss_caps.txt", "loss_moscap.txt", "loss_mim.txt"], "cin",
                ("missing_column", "garbled", "nan", "truncated"))
 
     # REFERENCE COMPARISON
