@@ -95,8 +95,11 @@ Performance
 -----------
 
 Every figure below comes from one `.ci/run` in a clean clone with an empty HOME
-for commit 3a9afc4 (signoff run of signoff/cutloss.toml, SIGNOFF OPEN with only
-the pending rows failing, and signoff/cutloss_core.toml, SIGNOFF PASS). The
+for commit c108fa7 (signoff run of signoff/cutloss.toml, with every row met but
+the two pending phase-generator gaps; the run ended SIGNOFF FAIL on a planted
+fault that was rewritten in the next commit, see the README). The drawn core is
+that of commit 3a9afc4, whose CI run gave SIGNOFF PASS for
+signoff/cutloss_core.toml. The
 transistor rows simulate the extracted cutloss_ih_core (C-only) with the other
 blocks as schematics, the model rows come from the real-number model fitted to
 those runs, and the decimator rows from logic simulation and the flow. Where a
@@ -105,17 +108,17 @@ row has five DC inputs, the worst of them is given.
 ==============================  ===============  ========  ========  ========  ==============
 Row                             Limit            tt        ss_cold   ff_hot    Source
 ==============================  ===============  ========  ========  ========  ==============
-density_error (FS)              at most 0.02     0.0156    0.0156    0.0156    extracted
-model_agreement (FS)            at most 0.016    0.0078    0.0156    0.0078    model, extracted
-model_sndr, -6 dBFS (dB)        at least 46      52.7      49.3      52.4      model
-ih_thd (dBc)                    at most -50      -55.7     -56.6     -54.2     extracted
-ih_psrr (dB)                    at least 30      52.3      53.7      51.0      extracted
-ih_psrr, 10 mismatch samples    at least 30      29.6      \-        \-        extracted, unmet
+density_error (FS)              at most 0.02     0.0156    0.0078    0.0156    extracted
+model_agreement (FS)            at most 0.016    0.0078    0.0078    0.0078    model, extracted
+model_sndr, -6 dBFS (dB)        at least 46      50.6      49.7      51.7      model
+ih_thd (dBc)                    at most -50      -54.1     -57.7     -55.7     extracted
+ih_psrr (dB)                    at least 30      50.6      52.0      49.6      extracted
+ih_psrr, 10 mismatch samples    at least 30      32.1      \-        \-        extracted
 comparator_delay (ns)           at most 10       1.14      2.19      0.76      schematic
-power (uW)                      at most 200      114.2     59.5      196.7     extracted
+power (uW)                      at most 200      114.2     59.6      196.4     extracted
 gm_cm_stability (deg)           at least 60      78.0      79.5      77.6      extracted
-vicm_settled (mV)               within 40        9.3       -5.4      19.5      extracted
-technique_gain                  at most 0.7      0.544     0.386     0.788     extracted, unmet
+vicm_settled (mV)               within 40        12.3      -9.4      31.7      extracted
+technique_gain                  at most 0.7      0.529     0.422     0.678     extracted
 clkgen_nonoverlap (ns)          at least 0.3     0.345     0.519     0.258     schematic, unmet
 clkgen_steering (ns)            at least 0.3     0.277     0.447     0.201     schematic, unmet
 ==============================  ===============  ========  ========  ========  ==============
@@ -124,19 +127,22 @@ The specification gives power at typical. The ss_cold and ff_hot figures are
 the highest of the five inputs at those corners. ih_psrr holds the DAC
 steering direct and crossed for the whole record, as a full-scale input does,
 and takes the ripple's charge from runs with the ripple at 0 and 180 degrees;
-the worse steering is given. Its mismatch run is at tt only, and 1 of its 10
-samples is below 30 dB (29.6 dB; the others 33.4 dB to 55.0 dB). With the
-steering taken from the comparator on an integrator that no DAC signal
-balances, the earlier fixture, the samples read 11.0 dB to 32.7 dB (the
-project's stretch row ih_psrr_decided). technique_gain is met at tt and
-ss_cold and missed at ff_hot. technique_gain and the clkgen gaps are the
-project's own rows. The clkgen bench loads the phases with the cells they drive in the
-modulator. All four stay on the pending list with their analysis in the
-design failures note.
+the worse steering is given. Its mismatch run is at tt only, and its 10
+samples read 32.1 dB to 49.9 dB, 6 of them above the 40 dB stretch row. VCM,
+REFP and REFN are low-pass filtered in the reference, which keeps supply
+ripple off the DAC Gm inputs. With the steering taken from the comparator on
+an integrator that no DAC signal balances, the earlier fixture, the samples
+read 18.9 dB to 30.6 dB (the project's stretch row ih_psrr_decided).
+technique_gain compares the MOSCAP arrays with MIM capacitors sized at each
+corner to the MOSCAP's phi1 capacitance. technique_gain and the clkgen gaps are
+the project's own rows. The clkgen bench loads the phases with the cells they
+drive in the modulator. The two gaps stay on the pending list with their
+analysis in the design failures note.
 
-The model's stretch row of 52 dB is met at tt and ff_hot, and the supply
-rejection stretch row of 40 dB is met at the three corners and missed over the
-mismatch run.
+The model's stretch row of 52 dB is missed at the three corners (50.6 dB at
+best, 52.7 dB at tt in the CI run of commit 3a9afc4; not analysed), and the supply
+rejection stretch row of 40 dB is met at the three corners and missed in 4 of
+the 10 mismatch samples.
 
 =========================================  ==============================================
 Decimator                                  Result
@@ -210,9 +216,9 @@ records of the CI run of commit 0214f9a, and the layout plot by
 Open items
 ----------
 
-signoff/pending lists what is unmet, with its best figure: the supply
-rejection over the mismatch run, technique_gain at ff_hot, the offset over
+signoff/pending lists what is unmet, with its best figure: the offset over
 mismatch (sigma 0.039 FS against 0.01 FS, make offset) and the comparator's
 share of it (2.1 mV one sigma against 1.6 mV, make comparator-offset), the
 crossings on the present cells, the core area, VRS tracking, the gaps of the
-phase generator with its real loads and the CPU budget of one modulator run.
+phase generator with its real loads, the CPU budget of one modulator run and
+the ripple of the full scale.

@@ -688,6 +688,21 @@ showed the sinks enabled only above 0.30 V. The capacitors are back, and the
 same run gives -8.9 mV. Two runs of ih_psrr over the samples on those
 netlists were stopped and are not quoted.
 
+Planted reference fault and the reference filters
+-------------------------------------------------
+
+With the reference filters in place, the planted fault refp_wrong_tap (REFP on
+the tap one unit below VCM) was no longer caught in the CI run of commit
+c108fa7. The precharge string still held REFP at 41/80 during reset, so after
+reset REFP fell to the miscounted tap through the filter's slow pole during the
+model's closed-loop record, and the model bench refused its charge fit (0.533 fC
+rms against 10.7 fC of DAC charge at tt), so model_sndr gave no value instead
+of failing. The model bench is right to refuse such a fit. The patch now carries the
+slip into the precharge as well, taking REFP's reset level from the string's
+VCM node, the nearest to the miscounted tap. `signoff run signoff/cutloss.toml
+--only faults` then fits the model (0.19 fC to 0.25 fC rms) and gives 27.5 dB,
+26.5 dB and 28.9 dB of model SNDR at tt, ss_cold and ff_hot.
+
 Loss gain at ff_hot
 -------------------
 

@@ -134,17 +134,17 @@ the other way, which ends the comparison for BS, or excuses one cycle for the
 common mode, whose loop brings the runs together again. Any other difference
 fails.
 
-On the committed cells (the signoff sim commands of make reference, run in a
-scratch tree whose cells and decks differ from the committed ones only in
-comments, extracted core; a 20 ps run took about 6 minutes of CPU):
+On the committed cells with the reference filters (the signoff sim command of
+make reference with -j 3, then py/cutloss/reference.py, extracted core; a 20 ps
+run took about 5.5 minutes of wall time, three at once):
 
-=======  ===============  =========  ===========  ==============  ==========================================
+=======  ===============  =========  ===========  ==============  ======
 Corner   Cycles compared  CIP - CIN  Common mode  Smallest input  Result
-=======  ===============  =========  ===========  ==============  ==========================================
-tt       41 of 41         0.034 mV   0.53 mV      0.020 mV        agree
-ss_cold  41 of 41         0.015 mV   0.92 mV      0.113 mV        agree, one common-mode tie in cycle 22
-ff_hot   36 of 41         0.009 mV   0.21 mV      0.030 mV        agree, BS parts in cycle 37 on a 0.030 mV tie
-=======  ===============  =========  ===========  ==============  ==========================================
+=======  ===============  =========  ===========  ==============  ======
+tt       41 of 41         0.019 mV   0.59 mV      0.073 mV        agree
+ss_cold  41 of 41         0.008 mV   0.59 mV      0.068 mV        agree
+ff_hot   41 of 41         0.007 mV   0.24 mV      0.059 mV        agree
+=======  ===============  =========  ===========  ==============  ======
 
-At ff_hot the bitstreams part in cycle 37 after a decision that the 20 ps run
-took on 0.030 mV, which the comparison allows.
+Before the filters the ff_hot bitstreams parted in cycle 37 after a decision
+that the 20 ps run took on 0.030 mV, which the comparison allows.

@@ -27,44 +27,48 @@ would. A sinc2 decimate-by-128 filter gives 15-bit words at 156.25 kS/s.
 ## Results
 
 The figures come from one `.ci/run` in a clean clone with an empty HOME for
-commit 3a9afc4: 50.4 minutes of wall time on 8 cores and 379 minutes of CPU,
-SIGNOFF OPEN for signoff/cutloss.toml (every failing row is on the pending
-list, and the three planted faults were caught) and SIGNOFF PASS for
-signoff/cutloss_core.toml (zero DRC errors, LVS match, core_cm_stability, the
-planted layout fault caught, cutloss_ih_core.area_um2 = 6709.7). The transistor
-rows simulate the C-only extraction of the drawn core cutloss_ih_core with the
-other blocks as schematics. The model rows come from the real-number model
-fitted to block runs at each corner, and the decimator rows from logic
-simulation and the flow. Where a row has five DC inputs, the worst is given.
+commit c108fa7: 46.5 minutes of wall time on 8 cores and 348 minutes of CPU.
+Every row of signoff/cutloss.toml but the two phase-generator gaps (pending)
+was met, but the run ended SIGNOFF FAIL, because the planted fault
+refp_wrong_tap no longer moved model_sndr with the reference filters in place
+(doc/failures.rst, planted reference fault and the reference filters); the
+fault was rewritten in the next commit. signoff/cutloss_core.toml was not
+reached by that run; the drawn core is unchanged since the CI run of commit
+3a9afc4, which gave SIGNOFF PASS (zero DRC errors, LVS match,
+core_cm_stability, the planted layout fault caught, cutloss_ih_core.area_um2 =
+6709.7). The transistor rows simulate the C-only extraction of the drawn core
+cutloss_ih_core with the other blocks as schematics. The model rows come from
+the real-number model fitted to block runs at each corner, and the decimator
+rows from logic simulation and the flow. Where a row has five DC inputs, the
+worst is given.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|
-| function_tt, density_error (five inputs) | at most 0.02 FS | 0.0156 | 0.0156 | 0.0156 | extracted core | met |
-| power (five inputs) | at most 200 uW at tt | 114.2 | 59.5 | 196.7 | extracted core | met |
-| ih_thd | at most -50 dBc | -55.7 | -56.6 | -54.2 | extracted core | met |
-| ih_psrr (steering held both ways) | at least 30 dB | 52.3 | 53.7 | 51.0 | extracted core | met |
-| ih_psrr_mismatch (10 samples at tt) | at least 30 dB | 29.6 to 55.0, 1 below | | | extracted core | pending |
-| ih_psrr_decided (project stretch row, steering from the comparator) | at least 30 dB | 11.0 to 32.7, 6 below | | | extracted core | stretch, missed |
+| function_tt, density_error (five inputs) | at most 0.02 FS | 0.0156 | 0.0078 | 0.0156 | extracted core | met |
+| power (five inputs) | at most 200 uW at tt | 114.2 | 59.6 | 196.4 | extracted core | met |
+| ih_thd | at most -50 dBc | -54.1 | -57.7 | -55.7 | extracted core | met |
+| ih_psrr (steering held both ways) | at least 30 dB (stretch 40) | 50.6 | 52.0 | 49.6 | extracted core | met |
+| ih_psrr_mismatch (10 samples at tt) | at least 30 dB (stretch 40) | 32.1 to 49.9, 4 below 40 | | | extracted core | met, stretch missed in 4 samples |
+| ih_psrr_decided (project stretch row, steering from the comparator) | at least 30 dB | 18.9 to 30.6, 9 below | | | extracted core | stretch, missed |
 | gm_cm_stability | at least 60 deg | 78.0 | 79.5 | 77.6 | extracted core | met |
 | comparator_delay | at most 10 ns | 1.14 | 2.19 | 0.76 | schematic | met |
-| model_sndr, -6 dBFS | at least 46 dB (stretch 52) | 52.7 | 49.3 | 52.4 | model | met, stretch missed at ss_cold |
-| model_agreement (five inputs) | at most 0.016 FS | 0.0078 | 0.0156 | 0.0078 | model against extracted core | met |
+| model_sndr, -6 dBFS | at least 46 dB (stretch 52) | 50.6 | 49.7 | 51.7 | model | met, stretch missed |
+| model_agreement (five inputs) | at most 0.016 FS | 0.0078 | 0.0078 | 0.0078 | model against extracted core | met |
 | decimator rows | no failures in at least 256 words, no unknown outputs, slacks at least 0, no route violations | 0 of 1024, 0, setup 33.0 and 37.8 ns, hold 0.52 and 0.14 ns (slow, fast), 0 | | | logic, flow | met |
-| vicm_settled (project row) | within 40 mV of 0.15 VDD | 9.3 | -5.4 | 19.5 | extracted core | met |
-| technique_gain (project row) | at most 0.7 | 0.544 | 0.386 | 0.788 | extracted core | pending at ff_hot |
+| vicm_settled (project row) | within 40 mV of 0.15 VDD | 12.3 | -9.4 | 31.7 | extracted core | met |
+| technique_gain (project row, MIM sized to the MOSCAP at each corner) | at most 0.7 | 0.529 | 0.422 | 0.678 | extracted core | met |
 | clkgen_phi1, phi2, phi2_max, phir (project rows) | phi1 at least 22 ns, phi2 3 to 10 ns, phiR at least 13 ns | 24.70, 4.92, 19.30 | 24.57, 6.46, 17.27 | 24.76, 4.16, 20.29 | schematic, real next-stage loads | met |
 | clkgen_nonoverlap (project row) | at least 0.3 ns | 0.345 | 0.519 | 0.258 | schematic, real next-stage loads | pending |
 | clkgen_steering (project row) | at least 0.3 ns | 0.277 | 0.447 | 0.201 | schematic, real next-stage loads | pending |
 
 The pending rows and every other open item are in signoff/pending with their
-best figures and reasons: the supply rejection over mismatch (one sample
-0.4 dB short), the MOSCAP technique against MIM at ff_hot, the gaps of the phase generator with its real loads,
+best figures and reasons: the gaps of the phase generator with its real loads,
 the offset over mismatch (make offset, sigma 0.039 FS against 0.01 FS), the
 comparator offset, the crossings on the present cells, the core area
 (6710 um2 against 3000 um2), VRS tracking, the review findings of the phase
 generator, the CPU budget of one modulator run, a differential spur of the
-common-mode sinks' pattern, and the time step of the model's loss run. The
-datasheet
+common-mode sinks' pattern, the ripple of the full scale, and the time step of
+the model's loss run. The datasheet
 (doc/datasheet.rst) gives the same figures with the noise estimate and the
 curves.
 
@@ -103,8 +107,8 @@ Longer runs are make targets outside CI, with their results in doc/:
 ## Simulation time
 
 In the CI run above, one modulator_dc run (288 transistor cycles and the block
-runs that fit the model) took 8.7 to 9.2 minutes of CPU at ff_hot, 9.2 to 9.7
-minutes at tt and 10.1 to 10.7 minutes at ss_cold, eight runs at once, against
+runs that fit the model) took 8.0 to 8.4 minutes of CPU at ff_hot, 8.5 to 9.1
+minutes at tt and 9.4 to 9.8 minutes at ss_cold, eight runs at once, against
 21.6 to 28.1 minutes in the CI run of commit c89768f. The budget is 8 minutes
 for this deck and 5 minutes in the plan, so cpu_budget stays on the pending
 list. The phase generator of hand-sized gates with an RC-timed phi2 gave most
@@ -112,13 +116,12 @@ of the gain. The step pacer of the deck and why it holds trtol at 1 are in
 doc/simulation.rst, and the accounting by window (`make cpu-profile`) in
 doc/failures.rst. One ih_psrr run (two steerings, two ripple phases, reltol
 5e-5) takes about 12 minutes of CPU. Its 13 runs, the 13 runs of
-ih_psrr_decided and ih_loss at reltol 1e-4 make the difference between the
-26.3 minutes of the CI run of commit 7c7fe49 and the 50.4 minutes above; a
+ih_psrr_decided and ih_loss at reltol 1e-4 make most of the 46.5 minutes; a
 reltol of 2e-4 would cost less but still read up to 7 dB high
 (doc/failures.rst, supply rejection over the mismatch run).
 
 `make reference` agrees with the CI deck at tt, ss_cold and ff_hot on the
-committed cells (CIP - CIN within 0.034 mV, the common mode within 0.92 mV,
+committed cells (CIP - CIN within 0.019 mV, the common mode within 0.59 mV,
 doc/simulation.rst).
 
 ## Documents
