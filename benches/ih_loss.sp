@@ -96,8 +96,6 @@ wrdata loss_caps.txt c_moscap_phi1 c_mim mim_side
 * At the project's 2e-3 the loss of the MOSCAP fixture read 0.024 at tt against 0.018 at
 * 1e-4 and 5e-5, and the ratio 0.76 against 0.54 (Design failures, loss gain at ff_hot).
 option reltol=1e-4
-set wr_singlescale
-set wr_vecnames
 save ph2 ph2m cip cin cipm cinm
 tran 1n 4.06u 1.1u uic
 wrdata loss_moscap.txt v(ph2) v(cip) v(cin)

@@ -43,7 +43,9 @@ stays on the unfiltered VCM tap, because the replica's triode load carries the
 balance amplifier's offset current into it. While RST is high a second string
 of 32 kOhm holds the three taps and a transmission gate across each filter
 resistor passes them to the outputs, so the levels are within 1.4 % of full
-scale and 5 mV of VCM when RST falls, and the slow pole trims the rest.
+scale and 5 mV of VCM when RST falls (scratch transient runs of cutloss_ref
+with its gate loads at tt, ss_cold and ff_hot, schematic), and the slow pole
+trims the rest.
 
 Full scale (FS) is REFP - REFN = 0.125 VDD differential peak (225 mV at
 1.8 V). An input x is INP = VCM + x FS/2, INN = VCM - x FS/2.

@@ -95,11 +95,8 @@ Performance
 -----------
 
 Every figure below comes from one `.ci/run` in a clean clone with an empty HOME
-for commit c108fa7 (signoff run of signoff/cutloss.toml, with every row met but
-the two pending phase-generator gaps; the run ended SIGNOFF FAIL on a planted
-fault that was rewritten in the next commit, see the README). The drawn core is
-that of commit 3a9afc4, whose CI run gave SIGNOFF PASS for
-signoff/cutloss_core.toml. The
+for commit c0c863f (signoff run of signoff/cutloss.toml, SIGNOFF OPEN with only
+the pending rows failing, and signoff/cutloss_core.toml, SIGNOFF PASS). The
 transistor rows simulate the extracted cutloss_ih_core (C-only) with the other
 blocks as schematics, the model rows come from the real-number model fitted to
 those runs, and the decimator rows from logic simulation and the flow. Where a

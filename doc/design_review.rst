@@ -611,7 +611,7 @@ loads, and reasoned the rest. The netlist was then changed as the table says.
    * - Reset does not settle the filtered levels
      - The filter capacitors hung on the divider taps through the gates, so at the fall of RST VCM was 105 mV to 132 mV low and REFP - REFN 6.5 % to 9.4 % of full scale low, and VCM came within 1 mV only after about 6 us
      - should fix
-     - A second string of 32k, switched at both ends, holds the taps during RST, and the gates across the filter resistors pass them to the outputs. A scratch run of the cell with the Gm gate loads gives REFP - REFN 0.9 %, 1.1 % and 1.4 % low at the fall of RST at tt, ss_cold and ff_hot, 0.07 %, 0.32 % and 0.04 % at 1.6 us, and VCM within 5 mV at the fall and 1.3 mV at 1.6 us
+     - A second string of 32k, switched at both ends, holds the taps during RST, and the gates across the filter resistors pass them to the outputs. A scratch run of the cell with the Gm gate loads (schematic) gives REFP - REFN 0.9 %, 1.1 % and 1.4 % low at the fall of RST at tt, ss_cold and ff_hot, 0.07 %, 0.32 % and 0.04 % at 1.6 us, and VCM within 5 mV at the fall and 1.3 mV at 1.6 us
      - modulator_dc (density_error, vicm_settled) at every corner
    * - The reset gates do not pass REFP at ss_cold
      - A gate of nfet_01v8 and pfet_01v8 at 2/0.15 um measured 108 kOhm at REFP (0.83 V) at ss_cold

@@ -651,7 +651,7 @@ current, while the signal inputs are quiet.
 VCM, REFP and REFN now leave cutloss_ref through an RC low-pass each
 (0.64 MOhm, 1 pF), with a switched precharge string during RST, and VSCM
 stays on the unfiltered tap (Design review, review of the reference filters).
-An AC run of the cell with its gate loads gives 0.082 of the supply ripple on
+A scratch AC run of the cell with its gate loads (schematic) gives 0.082 of the supply ripple on
 VCM at 1 MHz at tt (0.45 at the tap), 0.070 and 0.053 on REFP and REFN and
 0.017 on REFP - REFN, with much the same at ss_cold and ff_hot. signoff sim
 of ih_psrr over the 10 samples at tt (committed cells, extracted core):
@@ -751,7 +751,7 @@ The MIM reference was not of equal capacitance. ih_loss compared the MOSCAP
 arrays with MIM units of a fixed 7.2 um side, drawn for the phi1 capacitance
 at tt. The kit's MIM capacitance moves with the capacitor corner while the
 MOSCAP's phi1 capacitance hardly moves (single-device AC runs at 0.8 V of the
-signoff-written decks' models): the 7.2 um MIM is 93.7, 108.0 and 123.6 fF at
+signoff-written decks' models, schematic): the 7.2 um MIM is 93.7, 108.0 and 123.6 fF at
 ff_hot, tt and ss_cold, the 3.9/3.9 um MOSCAP 111.1, 111.6 and 111.8 fF. At
 ff_hot the reference was 16 % smaller than the capacitor it stood for, so it
 lost less and the ratio read high; at ss_cold it was 11 % larger and the
@@ -773,7 +773,7 @@ ff_hot       0.0230       0.0340      0.678       0.788
 
 The loss by mechanism, both fixtures side by side, comes from scratch runs of
 the same decks with the matched sides and a zero-volt probe in every branch
-that meets CIP or CIN (the Ci array, the phi2 and reset switches that bring
+that meets CIP or CIN (extracted core; the Ci array, the phi2 and reset switches that bring
 Cs and Cdac, the common-mode comparator, the sinks and the decision
 comparator). Each branch's differential charge over one cycle, from one PH2
 fall to the next, was fitted against CIP - CIN at the start of the cycle over
@@ -799,10 +799,10 @@ sinks take a quarter of the MOSCAP loss at tt and ff_hot: they remove about
 100 to 133 fC a side each cycle, and that charge rises by about 0.3 of itself
 a volt of CIP or CIN, from their drain capacitance, charged to the node at
 each enable and emptied between, and from their output conductance (a
-single-sink scratch run at tt: 75 fF of slope for an enable of 20 ns, 28 fF
+single-sink scratch run at tt, schematic: 75 fF of slope for an enable of 20 ns, 28 fF
 of it from the DC output conductance). No other mechanism adds loss to the
 MOSCAP fixture. A scratch run of the old deck with VICM at 0.125 VDD at
-ff_hot left loss_moscap at 0.0234 and raised loss_mim from 0.0292 to 0.0313,
+ff_hot (extracted core) left loss_moscap at 0.0234 and raised loss_mim from 0.0292 to 0.0313,
 as the sinks, enabled more often, leaked more in both fixtures. The sinks
 were not changed. The fast crossings are in Crossings.
 

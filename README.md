@@ -27,16 +27,15 @@ would. A sinc2 decimate-by-128 filter gives 15-bit words at 156.25 kS/s.
 ## Results
 
 The figures come from one `.ci/run` in a clean clone with an empty HOME for
-commit c108fa7: 46.5 minutes of wall time on 8 cores and 348 minutes of CPU.
-Every row of signoff/cutloss.toml but the two phase-generator gaps (pending)
-was met, but the run ended SIGNOFF FAIL, because the planted fault
-refp_wrong_tap no longer moved model_sndr with the reference filters in place
-(doc/failures.rst, planted reference fault and the reference filters); the
-fault was rewritten in the next commit. signoff/cutloss_core.toml was not
-reached by that run; the drawn core is unchanged since the CI run of commit
-3a9afc4, which gave SIGNOFF PASS (zero DRC errors, LVS match,
-core_cm_stability, the planted layout fault caught, cutloss_ih_core.area_um2 =
-6709.7). The transistor rows simulate the C-only extraction of the drawn core
+commit c0c863f: 42.6 minutes of wall time on 8 cores and 319 minutes of CPU,
+SIGNOFF OPEN for signoff/cutloss.toml (only the two pending phase-generator
+gaps failed, and the three planted faults were caught) and SIGNOFF PASS for
+signoff/cutloss_core.toml (zero DRC errors, LVS match, core_cm_stability, the
+planted layout fault caught, cutloss_ih_core.area_um2 = 6709.7). The run of
+commit c108fa7 gave the same figures but ended SIGNOFF FAIL, because the
+planted fault refp_wrong_tap no longer moved model_sndr with the reference
+filters in place (doc/failures.rst, planted reference fault and the reference
+filters). The transistor rows simulate the C-only extraction of the drawn core
 cutloss_ih_core with the other blocks as schematics. The model rows come from
 the real-number model fitted to block runs at each corner, and the decimator
 rows from logic simulation and the flow. Where a row has five DC inputs, the
@@ -107,8 +106,8 @@ Longer runs are make targets outside CI, with their results in doc/:
 ## Simulation time
 
 In the CI run above, one modulator_dc run (288 transistor cycles and the block
-runs that fit the model) took 8.0 to 8.4 minutes of CPU at ff_hot, 8.5 to 9.1
-minutes at tt and 9.4 to 9.8 minutes at ss_cold, eight runs at once, against
+runs that fit the model) took 7.0 to 7.2 minutes of CPU at ff_hot, 8.0 to 8.4
+minutes at tt and 8.3 to 8.9 minutes at ss_cold, eight runs at once, against
 21.6 to 28.1 minutes in the CI run of commit c89768f. The budget is 8 minutes
 for this deck and 5 minutes in the plan, so cpu_budget stays on the pending
 list. The phase generator of hand-sized gates with an RC-timed phi2 gave most
@@ -116,7 +115,7 @@ of the gain. The step pacer of the deck and why it holds trtol at 1 are in
 doc/simulation.rst, and the accounting by window (`make cpu-profile`) in
 doc/failures.rst. One ih_psrr run (two steerings, two ripple phases, reltol
 5e-5) takes about 12 minutes of CPU. Its 13 runs, the 13 runs of
-ih_psrr_decided and ih_loss at reltol 1e-4 make most of the 46.5 minutes; a
+ih_psrr_decided and ih_loss at reltol 1e-4 make most of the 42.6 minutes; a
 reltol of 2e-4 would cost less but still read up to 7 dB high
 (doc/failures.rst, supply rejection over the mismatch run).
 
