@@ -36,11 +36,15 @@ ih_thd
     thd_dbc and q_fs_fc.
 
 ih_psrr
-    The same fixture with 10 mV of 1 MHz ripple on VDD and a 10 mV calibration
-    tone at 1.75 MHz, 10 mismatch samples at tt. The DAC steering is held for
-    the whole record, once direct and once crossed (the comparator still clocks
-    as the load of CIP and CIN), and each steering runs with the ripple at 0
-    and 180 degrees; half the difference of the two records is the ripple's
+    The integrate-and-hold wired as in cutloss_mod, with the DAC Gm inputs on
+    REFP and REFN, 10 mV of 1 MHz ripple on VDD and a 10 mV calibration tone
+    at 1.75 MHz on a full-scale input, 10 mismatch samples at tt. REFP and REFN
+    come from a second cutloss_ref on the quiet supply, so they keep the
+    filter, precharge and gate load of the modulator but carry no ripple. The
+    steering is held for the whole record, crossed at x = +1 and direct at
+    x = -1, as the loop holds it at full scale (the comparator still clocks as
+    the load of CIP and CIN). Each steering runs with the ripple at 0 and 180
+    degrees, and half the difference of the two records is the ripple's
     charge. Prints psrr_db (the worse steering), psrr_direct_db and
     psrr_crossed_db.
 

@@ -31,11 +31,12 @@ KIT_FILES = {
     KIT / "continuous/models_fet.spice": [
         "sky130_fd_pr__nfet_01v8", "sky130_fd_pr__nfet_01v8_lvt", "sky130_fd_pr__pfet_01v8",
         "sky130_fd_pr__pfet_01v8_lvt", "sky130_fd_pr__pfet_01v8_hvt", "sky130_fd_pr__nfet_g5v0d10v5"],
-    KIT / "continuous/models_resistors.spice": ["sky130_fd_pr__res_high_po"],
+    KIT / "continuous/models_resistors.spice": ["sky130_fd_pr__res_high_po", "sky130_fd_pr__res_xhigh_po"],
     KIT / "continuous/models_capacitors.spice": ["sky130_fd_pr__cap_mim_m3_1"],
     SPECIAL: ["sky130_fd_pr__special_nfet_01v8"],
     KIT / "rescap/sky130_fd_pr__model__res.model.spice": [
-        "sky130_fd_pr__res_high_po_0p35", "sky130_fd_pr__res_high_po_0p69", "sky130_fd_pr__res_high_po_1p41"],
+        "sky130_fd_pr__res_high_po_0p35", "sky130_fd_pr__res_high_po_0p69", "sky130_fd_pr__res_high_po_1p41",
+        "sky130_fd_pr__res_xhigh_po_0p35"],
 }
 KIT_CELLS = {cell for cells in KIT_FILES.values() for cell in cells}
 # Files that include a changed file by a relative path, copied with their includes redirected.
@@ -143,7 +144,7 @@ def instance_group(cell, name, nodes, target):
     if cell == "cutloss_ref":
         return "vrs" if name in ("xmf", "xms", "xcr1", "xcr2", "xcr3", "xcr4") else "ref_rest"
     if cell and cell.startswith("ih_fixture"):
-        return {"xphases": "clkgen", "xlevels": None, "xih": None, "xcomp": "comparator",
+        return {"xphases": "clkgen", "xlevels": None, "xquiet": None, "xih": None, "xcomp": "comparator",
                 "xyload": "steering", "xsteer": "steering"}[name]
     return None
 
