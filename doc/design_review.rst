@@ -626,10 +626,53 @@ loads, and reasoned the rest. The netlist was then changed as the table says.
    * - Ripple of the reference itself
      - The filter leaves REFP - REFN ripple at 0.017 to 0.025 of the supply ripple; counted as supply rejection of the DAC it would be 32 dB to 36 dB
      - minor
-     - The reference is ratiometric by design and the supply-rejection row is that of the integrate-and-hold, so ih_psrr ties the DAC Gm inputs to VCM and this ripple is not in its figure. In the modulator it is a ripple of the full scale, less than before the filter
+     - The reference is ratiometric by design and the supply-rejection row is that of the integrate-and-hold, so ih_psrr then tied the DAC Gm inputs to VCM and this ripple was not in its figure. In the modulator it is a ripple of the full scale, less than before the filter
      - not covered, listed in Design failures
    * - Filter resistor value
      - The kit model gives 0.64 MOhm at tt, 0.74 MOhm at ss_cold and 0.55 MOhm at ff_hot, not 0.5 MOhm
      - minor
      - Comments and plan corrected
      - netlist
+
+Review of the full-scale supply-rejection change
+------------------------------------------------
+
+The Gm cell was resized for matched common-mode currents and a MIM capacitor
+was put across REFP and REFN (Design failures, supply rejection at full scale).
+A reviewer who had no part in the change read the specification, the changed
+plan, the changed netlists and the supply-rejection bench, and ran scratch
+schematic decks of the Gm cell and of cutloss_ref with the DAC Gm as its load.
+The reviewer found no fault in the settling of REFP - REFN after reset (a mean
+error of 0.21 % at worst over the counted cycles, at most 0.001 FS of density
+error at x = 0.5), in the headroom of the resized devices at ss_cold and
+ff_hot, or in the bench's steering and input sign.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 30 8 25 15
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - Supply rejection at full scale
+     - With the DAC Gm on REFP and REFN and a full-scale input, samples read 25.1 dB at worst, where the fixture had held both DAC Gm inputs at VCM
+     - serious
+     - Gm sized for matched common-mode currents, MIM across REFP and REFN
+     - ih_psrr, ih_psrr_mismatch
+   * - Loop margin at the skewed process corners
+     - sf at 1.62 V and -20 C gave 48.4 degrees and fs 57.1 degrees, against 69.3 and 70.3 degrees with the earlier sizes, because of the long mirror. tt, ss_cold, ff_hot and ff at 1.62 V and 100 C keep 66.5 to 75.3 degrees
+     - minor
+     - None taken, because sf and fs are not corners of the specification. A mirror of 1/2 um gives 64.9 and 70.3 degrees but widens the common-mode current spread by about half (30 nA against 20 nA one sigma in DC runs with the 0.42/18 um load), so it stays listed
+     - pending (gm_cm_skew)
+   * - CMI starts up more slowly
+     - The larger sinks triple the gate load of CMI. At ss_cold CMI is 0.27 V against 0.72 V when RST falls and within 10 mV after about 1.6 us, so the comment on the tail was wrong
+     - minor
+     - Comment corrected. The error is common-mode only and is gone by cycle 33
+     - modulator_dc (density_error, vicm_settled) at ss_cold
+   * - The bench leaves out the reference's own ripple
+     - In the modulator REFP - REFN carries 0.0085, 0.0118 and 0.0067 of the supply ripple at 1 MHz at tt, ss_cold and ff_hot with the MIM (41.4 dB, 38.6 dB and 43.5 dB from the reference alone), 0.048 at ss_cold without it
+     - minor
+     - ih_psrr keeps the quiet reference, because its row is the integrate-and-hold's. The figures go to the pending row reference_ripple
+     - pending (reference_ripple)

@@ -703,6 +703,81 @@ VCM node, the nearest to the miscounted tap. `signoff run signoff/cutloss.toml
 --only faults` then fits the model (0.19 fC to 0.25 fC rms) and gives 27.5 dB,
 26.5 dB and 28.9 dB of model SNDR at tt, ss_cold and ff_hot.
 
+Supply rejection at full scale
+------------------------------
+
+ih_psrr tied both DAC Gm inputs to VCM and held the signal input at zero, so
+neither Gm cell carried a differential current. In the modulator the DAC Gm
+always carries REFP - REFN, and at a full-scale input the signal Gm carries
+the opposite charge. With the fixture wired as cutloss_mod (REFP and REFN from
+a quiet copy of the reference, x = -1 direct and x = +1 crossed), signoff sim
+of ih_psrr at tt on the cells of commit cc228af (extracted core) read 40.7 dB
+without mismatch and 25.1 dB, 29.2 dB and 29.8 dB in samples 10, 5 and 9.
+
+Each Gm cell moves about 0.41 fC of its 25 fC full-scale charge with 10 mV of
+ripple (probes on the four Gm outputs, tt, no mismatch), so its gain changes by
+about 1.6 %. The PMOS source of each half follows about 0.9 of the ripple,
+because the 50 kOhm degeneration is small against 1/gm of the PMOS. The two
+cells cancel this to 0.006 fC, and what is left comes from where they differ:
+
+- Mismatch, one device group at a time on sample 10 (direct, both ripple
+  phases, mismatch_groups.py): the signal cell's replica, balance amplifier
+  and load gave 0.042 fC of the 0.056 fC, its degeneration and sinks 0.014 fC,
+  the DAC cell's replica group 0.011 fC, and the Gm halves of either cell no
+  more than without mismatch. The signal cell's CMI sat 40 mV above the DAC
+  cell's, and its halves dumped 4.0 fC of common-mode charge a cycle against
+  0.6 fC without mismatch. DC runs of the cell alone over 24 seeds gave 62 nA
+  of common-mode current one sigma at full scale, most of it the balance
+  amplifier's offset driven through the 0.28 MOhm load of RO.
+- REFP and REFN. The DAC Gm gates couple the ripple of their PMOS sources back
+  onto REFP and REFN, which the filters leave at about 160 kOhm at 1 MHz. The
+  two halves' sources follow the ripple unequally at full scale, so REFP -
+  REFN carried 0.14 mV of ripple at tt, about 0.016 fC of DAC charge.
+
+Attempts, in order:
+
+1. A four times larger degeneration (1/16 um, 220 kOhm) with a wider PMOS
+   (4/10 um) and a narrow sink, which cuts the ripple on the PMOS source to
+   about 0.6. DC and AC runs of the cell alone over 24 seeds gave 6 dB less
+   residual, but the common-mode loop lost its phase margin (-21 degrees at ff_hot on
+   the extracted core) with the larger amplifier devices. Back at the 2/10 um
+   PMOS with a 0.46 MOhm load, ih_thd fell to -47.1 dBc at ss_cold, -50.9 dBc
+   at tt and -51.9 dBc at ff_hot (signoff sim, extracted core), because source
+   degeneration of a square-law device adds third-order distortion, and
+   ih_psrr read 18 dB at every corner and sample. Not taken.
+2. A capacitor from VDD to CMI, so that the sinks take the ripple current, and
+   a faster balance amplifier (16 times its tail). In AC runs of the two cells
+   over seeds the first cut the gain change by a third but made the residual
+   worse, because the sinks then carry the whole ripple current of the
+   degeneration and their mismatch converts it, and the second did not move
+   it. Not taken.
+3. Sizing for the match of the two cells: degeneration 2/8 um and sinks
+   2/16 um (the same values at four times the area), the mirror 1/8 um and the
+   load of RO 0.42/14 um (0.54 MOhm at tt), with the tail at 0.75/10 um to fit
+   the rows. The common-mode current spread fell from 62 nA to 18 nA one sigma
+   and the cell's offset from 2.5 mV to 2.1 mV (DC runs, 24 seeds), the
+   current THD stayed at -69 dB to -74 dB, and the loop kept 65 degrees on
+   the extracted core. ih_psrr at tt read 31.3 dB to 41.1 dB in samples 1 to
+   5, but 34.5 dB without mismatch and 26.7 dB at ss_cold, because the
+   REFP - REFN ripple of the DAC gates was now the larger part.
+4. The cell of attempt 3 with a 1.9 pF kit MIM capacitor across REFP and
+   REFN. Scratch runs of the direct steering without mismatch went from
+   36.3 dB to 45.2 dB at tt and from 27.3 dB to 34.2 dB at ss_cold. signoff
+   sim of ih_psrr on these cells (extracted core, worse steering) gave
+   42.3 dB, 32.7 dB and 44.8 dB at tt, ss_cold and ff_hot, and 27.6 dB,
+   37.1 dB, 35.3 dB, 34.6 dB and 31.8 dB in samples 1 to 5. Samples 6 to 10
+   gave 35.2 dB to 56.1 dB with the steering direct; their crossed runs were
+   stopped to free the machine for CI. ih_thd gave -53.6 dBc, -54.9 dBc and
+   -54.6 dBc. Mismatch one group at a time in sample 1 (crossed) left no group
+   far above the 0.008 fC of no mismatch (the signal replica group 0.012 fC,
+   the signal degeneration 0.011 fC) against 0.045 fC for the whole sample,
+   so no single group sets it.
+
+The cells of attempt 4 are taken, because they hold every corner and miss in
+fewer samples than the cells before, but ih_psrr_mismatch stays pending with
+its best figure (Design review, review of the full-scale supply-rejection
+change, for the loop margin at the skewed corners).
+
 Loss gain at ff_hot
 -------------------
 
