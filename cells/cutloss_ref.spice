@@ -98,12 +98,6 @@ XCFP2 VSS REFP VSS VSS sky130_fd_pr__nfet_01v8 w=8.5 l=8.5 ad=2.47 as=2.47 pd=17
 XCFN1 VSS REFN VSS VSS sky130_fd_pr__nfet_01v8 w=8.5 l=8.5 ad=2.47 as=2.47 pd=17.58 ps=17.58  $ matches XCFM1
 XCFN2 VSS REFN VSS VSS sky130_fd_pr__nfet_01v8 w=8.5 l=8.5 ad=2.47 as=2.47 pd=17.58 ps=17.58  $ matches XCFM1
 
-* REFERENCE DECOUPLING
-* The DAC Gm gates couple the supply ripple on their sources back onto REFP and REFN, unequally
-* at full scale, and the filters leave these nodes at about 160k at 1 MHz. A kit MIM capacitor
-* across them holds REFP - REFN, which is the full scale, without a bias of its own.
-XCRD REFP REFN sky130_fd_pr__cap_mim_m3_1 w=30 l=30  $ about 1.9 pF, the differential pole near 50 kHz
-
 * FILTER PRECHARGE
 * The 224k divider cannot charge the filter capacitors within the reset. While RST is high a
 * second string of 32k, switched at both ends, holds the three taps, and a gate across each

@@ -45,10 +45,7 @@ of 32 kOhm holds the three taps and a transmission gate across each filter
 resistor passes them to the outputs, so the levels are within 1.4 % of full
 scale and 5 mV of VCM when RST falls (scratch transient runs of cutloss_ref
 with its gate loads at tt, ss_cold and ff_hot, schematic), and the slow pole
-trims the rest. A kit MIM capacitor of about 1.9 pF across REFP and REFN holds
-the full scale against the ripple that the DAC Gm gates couple back from
-their PMOS sources, which differs between the two nets at full scale. It puts
-the differential pole of the two filters near 50 kHz.
+trims the rest.
 
 Full scale (FS) is REFP - REFN = 0.125 VDD differential peak (225 mV at
 1.8 V). An input x is INP = VCM + x FS/2, INN = VCM - x FS/2.
@@ -159,8 +156,8 @@ Gm cell
 Each Gm cell (cutloss_gm) is a pair of inverters. In each half the NMOS
 input (nfet_01v8_lvt, 0.6/20 um) sits on an NMOS device that is fully on in
 normal operation, and the PMOS input (pfet_01v8_lvt, 2/10 um) sits on a fixed
-PMOS degeneration resistor (pfet_01v8_lvt, 2/8 um, gate at VSS, about 50 kOhm
-in deep triode). A long NMOS sink (2/16 um) gated by the common bias CMI draws
+PMOS degeneration resistor (pfet_01v8_lvt, 1/4 um, gate at VSS, about 50 kOhm
+in deep triode). A long NMOS sink (1/8 um) gated by the common bias CMI draws
 extra current from the PMOS source node through that resistor. The larger the
 sink current, the lower the PMOS source and the weaker the PMOS, so the
 degeneration drop sets the common-mode current of the half. The sink is a
@@ -179,7 +176,7 @@ on both sides.
 CMI comes from a replica half of the same five devices with its input at
 VSCM. A small OTA compares the replica output RO with VSCM and integrates the
 difference onto CMI, whose capacitance is the gates of the sinks and the
-NMOS devices. RO is loaded by a triode device to VSCM (0.54 MOhm at tt) so
+NMOS devices. RO is loaded by a triode device to VSCM (about 100 kOhm) so
 that the OTA output is the only low pole. The loop sets CMI where the replica
 carries no net current at an output of VSCM, and both signal halves then carry
 little net common-mode current at the output level of phi1. The loop runs in
@@ -196,36 +193,21 @@ The window is 0.3 V wide at ff_hot against 0.9 V at ss_cold, so Cs and Cdac
 are 110 fF (about 0.13 V a side at full scale) and VRS is set near the middle
 of the window by the reset follower (0.91 V at tt).
 
-Supply ripple reaches each half through its PMOS source. The degeneration
-resistor is small against 1/gm of the PMOS, so the source follows about 0.9 of
-the ripple on VDD, and every PMOS current moves with it. At full scale this
-changes the gain of a cell by about 1.6 % for 10 mV of ripple. The signal and
-DAC cells share that change, and it cancels in the transfer because the loop
-holds a full-scale input against an equal DAC charge, so the supply rejection
-rests on how well the two cells match. What moves between them is chiefly the
-common-mode current of their halves. An offset of the balance amplifier
-drives current through the load of RO, and CMI copies that current into every
-half, so the load is as long as the loop's phase margin allows, the mirror
-devices are long, and the degeneration resistors and sinks are four times the
-area their values need.
-
-Figures of the cell alone, outputs held at VSCM (scratch DC runs at each
-corner, and DC runs over 24 mismatch seeds at tt with the outputs held at
-0.9 V, kit models, schematic):
+Figures of the cell alone, outputs held at VSCM (scratch DC runs and a
+10-seed mismatch run at tt, kit models, schematic):
 
 ==========  =======  ==========  =========  ==========  =====================
 Corner      CMI      cell        Gm (diff)  Q at FS     THD of the current
                      current                24 ns       at FS
 ==========  =======  ==========  =========  ==========  =====================
-tt          0.93 V   13 uA       4.7 uS     26 fC       -72 dB
-ss_cold     0.72 V   4.2 uA      3.5 uS     17 fC       -69 dB
-ff_hot      1.15 V   23 uA       5.3 uS     31 fC       -74 dB
+tt          0.96 V   13 uA       4.7 uS     25 fC       -72 dB
+ss_cold     0.74 V   4.1 uA      3.4 uS     17 fC       -69 dB
+ff_hot      1.20 V   24 uA       5.3 uS     31 fC       -75 dB
 ==========  =======  ==========  =========  ==========  =====================
 
-Over the 24 seeds the input-referred offset of one cell is 2.1 mV one sigma
-(0.009 FS), and the common-mode current of one cell at full scale moves by
-18 nA one sigma, against 2.5 mV and 62 nA with the earlier sizes of the
-degeneration, sink, mirror and load.
+Over 10 mismatch seeds at tt the input-referred offset of one cell is 3.1 mV
+one sigma (0.014 FS, over the offset budget of 0.01 FS for both cells) and
+the supply rejection of the cell's current at 1 MHz is at least 39.5 dB.
 
 Comparator offset
 -----------------
@@ -323,10 +305,3 @@ Changes from the architecture of the specification
    turns it into differential charge (Design failures, ripple on the
    reference taps). Every level these filters feed is a gate, so they carry
    no DC drop.
-10. The degeneration resistors and sinks of the Gm cell are drawn at four
-    times the area their values need, its mirror is long and the load of RO
-    is about twice the resistance it was, so that the common-mode currents of
-    the signal and DAC cells match, and a MIM capacitor joins REFP and REFN.
-    At a full-scale input the supply ripple changes the gain of both cells,
-    and only what differs between them reaches the integrator (Design
-    failures, supply rejection at full scale).

@@ -645,7 +645,10 @@ schematic decks of the Gm cell and of cutloss_ref with the DAC Gm as its load.
 The reviewer found no fault in the settling of REFP - REFN after reset (a mean
 error of 0.21 % at worst over the counted cycles, at most 0.001 FS of density
 error at x = 0.5), in the headroom of the resized devices at ss_cold and
-ff_hot, or in the bench's steering and input sign.
+ff_hot, or in the bench's steering and input sign. The change was then not
+taken: in the modulator's fixture the start-up of CMI and of REFP - REFN was
+slower than in the scratch decks, and the model's charge fit failed at
+ss_cold (Design failures, supply rejection at full scale).
 
 .. list-table::
    :header-rows: 1
@@ -659,20 +662,20 @@ ff_hot, or in the bench's steering and input sign.
    * - Supply rejection at full scale
      - With the DAC Gm on REFP and REFN and a full-scale input, samples read 25.1 dB at worst, where the fixture had held both DAC Gm inputs at VCM
      - serious
-     - Gm sized for matched common-mode currents, MIM across REFP and REFN
+     - Gm sized for matched common-mode currents, MIM across REFP and REFN; not taken, so the row stays pending
      - ih_psrr, ih_psrr_mismatch
    * - Loop margin at the skewed process corners
      - sf at 1.62 V and -20 C gave 48.4 degrees and fs 57.1 degrees, against 69.3 and 70.3 degrees with the earlier sizes, because of the long mirror. tt, ss_cold, ff_hot and ff at 1.62 V and 100 C keep 66.5 to 75.3 degrees
      - minor
-     - None taken, because sf and fs are not corners of the specification. A mirror of 1/2 um gives 64.9 and 70.3 degrees but widens the common-mode current spread by about half (30 nA against 20 nA one sigma in DC runs with the 0.42/18 um load), so it stays listed
-     - pending (gm_cm_skew)
+     - None needed, because the change was not taken. A mirror of 1/2 um gave 64.9 and 70.3 degrees but widened the common-mode current spread by about half (30 nA against 20 nA one sigma in DC runs with the 0.42/18 um load)
+     - gm_cm_loop at tt, ss_cold and ff_hot
    * - CMI starts up more slowly
      - The larger sinks triple the gate load of CMI. At ss_cold CMI is 0.27 V against 0.72 V when RST falls and within 10 mV after about 1.6 us, so the comment on the tail was wrong
      - minor
-     - Comment corrected. The error is common-mode only and is gone by cycle 33
-     - modulator_dc (density_error, vicm_settled) at ss_cold
+     - Comment corrected at first. In the model bench CMI came within 10 mV only 2.4 us after the ramp and the charge fit failed at ss_cold, so the change was not taken
+     - model (model_sndr) at ss_cold
    * - The bench leaves out the reference's own ripple
      - In the modulator REFP - REFN carries 0.0085, 0.0118 and 0.0067 of the supply ripple at 1 MHz at tt, ss_cold and ff_hot with the MIM (41.4 dB, 38.6 dB and 43.5 dB from the reference alone), 0.048 at ss_cold without it
      - minor
-     - ih_psrr keeps the quiet reference, because its row is the integrate-and-hold's. The figures go to the pending row reference_ripple
+     - ih_psrr keeps the quiet reference, because its row is the integrate-and-hold's. Without the MIM the ripple stays as before, listed as reference_ripple
      - pending (reference_ripple)

@@ -773,10 +773,22 @@ Attempts, in order:
    the signal degeneration 0.011 fC) against 0.045 fC for the whole sample,
    so no single group sets it.
 
-The cells of attempt 4 are taken, because they hold every corner and miss in
-fewer samples than the cells before, but ih_psrr_mismatch stays pending with
-its best figure (Design review, review of the full-scale supply-rejection
-change, for the loop margin at the skewed corners).
+The CI run of commit ffb53a7, which held the cells of attempt 4, read ih_psrr
+at 42.3 dB, 32.7 dB and 44.8 dB and the ten samples at 27.6 dB to 42.5 dB, but
+failed model_sndr and model_agreement at ss_cold: the model bench's charge
+fit left 0.95 fC rms against its limit of 3 % of the 13.9 fC DAC charge. The
+larger sinks triple the gate load of CMI, and the common-mode loop, 0.4 MHz
+at ss_cold, slews after the supply ramp. In the model bench's deck with
+probes added (ss_cold, extracted core) CMI overshot to 0.84 V and came within
+10 mV of its final 0.72 V only 2.4 us after the ramp, so the DAC Gm's output
+swing grew by a quarter over the fitted transfers, where the cell before came
+within 10 mV after about 1.6 us. Fitted from transfer 40 of a 7.1 us record
+the residual fell to 0.13 fC, so the fit holds once the loop has settled. The
+MIM also slowed REFP - REFN: the reset leaves it at 0.197 V at ss_cold, and
+it was still at 0.201 V 7 us later, against 0.202 V within 3 us before. The
+cells of attempt 4 were therefore not taken. The committed Gm cell and
+reference are those of commit bdaf93d, and ih_psrr_mismatch stays pending
+with its figure on them.
 
 Loss gain at ff_hot
 -------------------

@@ -6,27 +6,27 @@
 # halves of a copy mirror each other.
 #   name  model                        w     l    fingers  drain  gate  source  row
 set gm_devices {
-    XKp   sky130_fd_pr__nfet_01v8_lvt   2     16   1        SP     CMI   VSS     n1
+    XKp   sky130_fd_pr__nfet_01v8_lvt   1     8    1        SP     CMI   VSS     n1
     XEp   sky130_fd_pr__nfet_01v8_lvt   8     0.5  4        SNP    CMI   VSS     n1
     XEn   sky130_fd_pr__nfet_01v8_lvt   8     0.5  4        SNN    CMI   VSS     n1
-    XKn   sky130_fd_pr__nfet_01v8_lvt   2     16   1        SN     CMI   VSS     n1
+    XKn   sky130_fd_pr__nfet_01v8_lvt   1     8    1        SN     CMI   VSS     n1
     XNp   sky130_fd_pr__nfet_01v8_lvt   0.6   20   1        OUTP   INN   SNP     n2
     XNn   sky130_fd_pr__nfet_01v8_lvt   0.6   20   1        OUTN   INP   SNN     n2
     XPp   sky130_fd_pr__pfet_01v8_lvt   2     10   1        OUTP   INN   SP      p1
-    XDp   sky130_fd_pr__pfet_01v8_lvt   2     8    1        SP     VSS   VDD     p1
-    XDn   sky130_fd_pr__pfet_01v8_lvt   2     8    1        SN     VSS   VDD     p1
+    XDp   sky130_fd_pr__pfet_01v8_lvt   1     4    1        SP     VSS   VDD     p1
+    XDn   sky130_fd_pr__pfet_01v8_lvt   1     4    1        SN     VSS   VDD     p1
     XPn   sky130_fd_pr__pfet_01v8_lvt   2     10   1        OUTN   INP   SN      p1
     XPr   sky130_fd_pr__pfet_01v8_lvt   2     10   1        RO     VSCM  SR      p2
-    XDr   sky130_fd_pr__pfet_01v8_lvt   2     8    1        SR     VSS   VDD     p2
-    XA3   sky130_fd_pr__pfet_01v8_lvt   1     8    1        MIR    MIR   VDD     p2
-    XA4   sky130_fd_pr__pfet_01v8_lvt   1     8    1        CMO    MIR   VDD     p2
+    XDr   sky130_fd_pr__pfet_01v8_lvt   1     4    1        SR     VSS   VDD     p2
+    XA3   sky130_fd_pr__pfet_01v8_lvt   1     2    1        MIR    MIR   VDD     p2
+    XA4   sky130_fd_pr__pfet_01v8_lvt   1     2    1        CMO    MIR   VDD     p2
     XA1   sky130_fd_pr__nfet_01v8_lvt   0.5   8    1        MIR    RO    TAIL    n3
     XA2   sky130_fd_pr__nfet_01v8_lvt   0.5   8    1        CMO    VSCM  TAIL    n3
-    XKr   sky130_fd_pr__nfet_01v8_lvt   2     16   1        SR     CMI   VSS     n3
+    XKr   sky130_fd_pr__nfet_01v8_lvt   1     8    1        SR     CMI   VSS     n3
     XEr   sky130_fd_pr__nfet_01v8_lvt   8     0.5  4        SNR    CMI   VSS     n3
+    XRL   sky130_fd_pr__nfet_01v8       0.42  7    1        RO     VDD   VSCM    n3
     XNr   sky130_fd_pr__nfet_01v8_lvt   0.6   20   1        RO     VSCM  SNR     n4
-    XAT   sky130_fd_pr__nfet_01v8_lvt   0.75  10   1        TAIL   VSCM  VSS     n4
-    XRL   sky130_fd_pr__nfet_01v8       0.42  14   1        RO     VDD   VSCM    n4
+    XAT   sky130_fd_pr__nfet_01v8_lvt   1.5   20   1        TAIL   VSCM  VSS     n4
 }
 set gm_pairs {{n1 n2} {p1 p2} {n3 n4}}
 
