@@ -95,7 +95,7 @@ Performance
 -----------
 
 Every figure below comes from one `.ci/run` in a clean clone with an empty HOME
-for commit c0c863f (signoff run of signoff/cutloss.toml, SIGNOFF OPEN with only
+for commit 0b87947 (signoff run of signoff/cutloss.toml, SIGNOFF OPEN with only
 the pending rows failing, and signoff/cutloss_core.toml, SIGNOFF PASS). The
 transistor rows simulate the extracted cutloss_ih_core (C-only) with the other
 blocks as schematics, the model rows come from the real-number model fitted to
@@ -109,8 +109,8 @@ density_error (FS)              at most 0.02     0.0156    0.0078    0.0156    e
 model_agreement (FS)            at most 0.016    0.0078    0.0078    0.0078    model, extracted
 model_sndr, -6 dBFS (dB)        at least 46      50.6      49.7      51.7      model
 ih_thd (dBc)                    at most -50      -54.1     -57.7     -55.7     extracted
-ih_psrr (dB)                    at least 30      50.6      52.0      49.6      extracted
-ih_psrr, 10 mismatch samples    at least 30      32.1      \-        \-        extracted
+ih_psrr (dB)                    at least 30      40.7      30.7      44.5      extracted
+ih_psrr, 10 mismatch samples    at least 30      25.1      \-        \-        extracted, unmet
 comparator_delay (ns)           at most 10       1.14      2.19      0.76      schematic
 power (uW)                      at most 200      114.2     59.6      196.4     extracted
 gm_cm_stability (deg)           at least 60      78.0      79.5      77.6      extracted
@@ -121,25 +121,34 @@ clkgen_steering (ns)            at least 0.3     0.277     0.447     0.201     s
 ==============================  ===============  ========  ========  ========  ==============
 
 The specification gives power at typical. The ss_cold and ff_hot figures are
-the highest of the five inputs at those corners. ih_psrr holds the DAC
-steering direct and crossed for the whole record, as a full-scale input does,
-and takes the ripple's charge from runs with the ripple at 0 and 180 degrees;
-the worse steering is given. Its mismatch run is at tt only, and its 10
-samples read 32.1 dB to 49.9 dB, 6 of them above the 40 dB stretch row. VCM,
-REFP and REFN are low-pass filtered in the reference, which keeps supply
-ripple off the DAC Gm inputs. With the steering taken from the comparator on
-an integrator that no DAC signal balances, the earlier fixture, the samples
-read 18.9 dB to 30.6 dB (the project's stretch row ih_psrr_decided).
+the highest of the five inputs at those corners. ih_psrr drives the DAC Gm
+inputs from REFP and REFN of a second reference on a ripple-free supply, so
+they sit at their divider levels and carry no ripple, and holds the DAC
+steering for the whole record with the signal input at full scale: x = -1
+with the steering direct and x = +1 with it crossed. It takes the ripple's
+charge from runs with the ripple at 0 and 180 degrees; the worse state is
+given. Its mismatch run is at tt only, and its 10 samples read 25.1 dB to
+41.3 dB, 3 of them below the 30 dB limit, so ih_psrr_mismatch stays on the
+pending list. VCM, REFP and REFN are low-pass filtered in the reference, which
+cuts the common-mode supply ripple on the DAC Gm inputs. REFP - REFN still
+carries 0.017 of the supply ripple at 1 MHz at tt and 0.048 at ss_cold (AC
+runs of cutloss_ref, schematic), a ripple of the full scale that ih_psrr
+leaves out. At a full-scale input with REFP and REFN from cutloss_ref, as in
+the modulator, the supply rejection falls below 30 dB at ss_cold, where the
+reference alone gives 26.4 dB; this stays on the pending list. With the DAC
+Gm inputs at VCM, the signal at zero and the steering taken from the
+comparator, the samples read 18.9 dB to 30.6 dB (the project's stretch row
+ih_psrr_decided).
 technique_gain compares the MOSCAP arrays with MIM capacitors sized at each
 corner to the MOSCAP's phi1 capacitance. technique_gain and the clkgen gaps are
 the project's own rows. The clkgen bench loads the phases with the cells they
 drive in the modulator. The two gaps stay on the pending list with their
 analysis in the design failures note.
 
-The model's stretch row of 52 dB is missed at the three corners (50.6 dB at
+The model's stretch row of 52 dB is missed at the three corners (51.7 dB at
 best, 52.7 dB at tt in the CI run of commit 3a9afc4; not analysed), and the supply
-rejection stretch row of 40 dB is met at the three corners and missed in 4 of
-the 10 mismatch samples.
+rejection stretch row of 40 dB is met at tt and ff_hot and missed at ss_cold
+and in 9 of the 10 mismatch samples.
 
 =========================================  ==============================================
 Decimator                                  Result
@@ -158,17 +167,17 @@ The noise figures are an estimate, because ngspice has no periodic noise
 analysis and its devices are silent in a transient run. The model bench runs
 .noise on both Gm cells in phi1 and adds the kT/C noise of sampling and
 resetting Cs and Cdac (Real-number model note). In the CI run of commit
-0214f9a the resulting charge noise per cycle is 0.101 fC rms at tt, 0.080 fC
-at ss_cold and 0.128 fC at ff_hot, against a full-scale charge q1 of 23.2,
-15.1 and 28.4 fC. The comparator noise is shaped by the loop and is not in the
+0b87947 the resulting charge noise per cycle is 0.101 fC rms at tt, 0.080 fC
+at ss_cold and 0.128 fC at ff_hot, against a full-scale charge q1 of 23.1,
+14.9 and 28.4 fC. The comparator noise is shaped by the loop and is not in the
 estimate. With quantization noise and the integrator loss, the model gives the
 SNDR of the table.
 
 Power, area and figure of merit
 -------------------------------
 
-The modulator draws 114.2 uW at tt (the highest of the five inputs), 59.5 uW
-at ss_cold and 196.7 uW at ff_hot, with the decimator excluded. The drawn core
+The modulator draws 114.2 uW at tt (the highest of the five inputs), 59.6 uW
+at ss_cold and 196.4 uW at ff_hot, with the decimator excluded. The drawn core
 cutloss_ih_core is 94.3 um by 71.2 um (6709.7 um2, signoff run of
 signoff/cutloss_core.toml in the same CI run) against the budget of 3000 um2,
 which is unmet and pending. The other blocks are not drawn. The decimator
@@ -176,10 +185,11 @@ placed 5215 um2 of standard cells at 48 % utilization (the flow's final report
 in the same CI run).
 
 The Schreier figure of merit, SNDR + 10 log10(BW/P) with BW = 78.125 kHz, is
-138.4 dB at the worst corner (ff_hot, 52.4 dB and 196.7 uW), 141.0 dB at tt and
-140.5 dB at ss_cold, from the model's SNDR and the transistor power.
+137.7 dB at the worst corner (ff_hot, 51.7 dB and 196.4 uW), 139.0 dB at tt and
+140.9 dB at ss_cold, from the model's SNDR and the transistor power of the
+same CI run.
 
-The model runs about 1.0 x 10^5 to 1.9 x 10^5 times faster per cycle than the
+The model runs about 1.3 x 10^5 to 2.6 x 10^5 times faster per cycle than the
 transistor modulator (model_speedup in the same modulator_dc runs, CPU on one
 thread with eight runs at once, Icarus compile included).
 
@@ -213,9 +223,12 @@ records of the CI run of commit 0214f9a, and the layout plot by
 Open items
 ----------
 
-signoff/pending lists what is unmet, with its best figure: the offset over
+signoff/pending lists what is unmet, with its best figure: the supply
+rejection over the mismatch run at a full-scale input (25.1 dB at worst
+against 30 dB), the offset over
 mismatch (sigma 0.039 FS against 0.01 FS, make offset) and the comparator's
 share of it (2.1 mV one sigma against 1.6 mV, make comparator-offset), the
 crossings on the present cells, the core area, VRS tracking, the gaps of the
 phase generator with its real loads, the CPU budget of one modulator run and
-the ripple of the full scale.
+the ripple of the full scale, with which the supply rejection at a full-scale
+input falls below 30 dB at ss_cold.

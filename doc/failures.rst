@@ -672,10 +672,12 @@ sample 9      49.4 dB      50.0 dB      49.4 dB
 sample 10     41.4 dB      40.1 dB      40.1 dB
 ============  ===========  ===========  ===========
 
-ih_psrr_mismatch is met in every sample (32.1 dB at worst), and 6 of the 10
-samples reach the 40 dB stretch row. The filter does nothing for the ripple of
-the full scale itself: REFP - REFN still carries 0.017 of the supply ripple,
-which ih_psrr does not see because its DAC Gm inputs both sit at VCM. In the
+With that fixture, whose DAC Gm inputs both sat at VCM with the signal at
+zero, ih_psrr_mismatch was met in every sample (32.1 dB at worst); the
+fixture left out the state of a full-scale input (Design failures, supply
+rejection at full scale). The filter does nothing for the ripple of the full
+scale itself: REFP - REFN still carries 0.017 of the supply ripple, which
+ih_psrr leaves out. In the
 modulator that is a ripple of the DAC gain, listed as reference_ripple.
 VRS was not changed (vrs_tracking).
 
@@ -1067,3 +1069,19 @@ Earlier CI runs
 - Commit 83c8c41: 48.4 minutes of wall time, cutloss_core signed off (zero DRC
   errors, LVS match, core_cm_stability 78.0, 79.5 and 77.6 deg, the planted
   layout fault caught, cutloss_ih_core.area_um2 = 6709.7).
+- Commit c108fa7 (reference filters): the figures of the run of commit c0c863f
+  below, but SIGNOFF FAIL, because the planted fault refp_wrong_tap no longer
+  moved model_sndr with the reference filters in place.
+- Commit c0c863f: 42.6 minutes of wall time and 319 minutes of CPU, SIGNOFF
+  OPEN for cutloss with only the two clkgen gaps failing and the three
+  planted faults caught, SIGNOFF PASS for cutloss_core. ih_psrr then tied
+  both DAC Gm inputs to VCM with the signal at zero (50.6 dB, 52.0 dB and
+  49.6 dB, and 32.1 dB at worst over the samples). One modulator_dc run took
+  7.0 to 8.9 minutes of CPU.
+- Commit ffb53a7 (the Gm cell and MIM of attempt 4 under supply rejection at
+  full scale): 57.1 minutes of wall time and 419 minutes of CPU in a clean
+  clone with an empty HOME, SIGNOFF FAIL for cutloss. ih_psrr_mismatch (27.6 dB
+  in sample 1) and the two clkgen gaps failed as listed, model_sndr and
+  model_agreement gave no value at ss_cold (charge fit residual 0.95 fC), and
+  refp_wrong_tap could catch nothing because model_sndr failed without it.
+  cutloss_core.toml was not run.

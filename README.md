@@ -27,15 +27,16 @@ would. A sinc2 decimate-by-128 filter gives 15-bit words at 156.25 kS/s.
 ## Results
 
 The figures come from one `.ci/run` in a clean clone with an empty HOME for
-commit c0c863f: 42.6 minutes of wall time on 8 cores and 319 minutes of CPU,
-SIGNOFF OPEN for signoff/cutloss.toml (only the two pending phase-generator
-gaps failed, and the three planted faults were caught) and SIGNOFF PASS for
-signoff/cutloss_core.toml (zero DRC errors, LVS match, core_cm_stability, the
-planted layout fault caught, cutloss_ih_core.area_um2 = 6709.7). The run of
-commit c108fa7 gave the same figures but ended SIGNOFF FAIL, because the
-planted fault refp_wrong_tap no longer moved model_sndr with the reference
-filters in place (doc/failures.rst, planted reference fault and the reference
-filters). The transistor rows simulate the C-only extraction of the drawn core
+commit 0b87947: 64.7 minutes of wall time on 8 cores and 484 minutes of CPU,
+SIGNOFF OPEN for signoff/cutloss.toml (only ih_psrr_mismatch and the two
+phase-generator gaps failed, all three pending, and the three planted faults
+were caught) and SIGNOFF PASS for signoff/cutloss_core.toml (zero DRC errors,
+LVS match, core_cm_stability, the planted layout fault caught,
+cutloss_ih_core.area_um2 = 6709.7). The run of commit ffb53a7, with a Gm cell
+resized for supply rejection and a MIM capacitor across REFP and REFN, ended
+SIGNOFF FAIL because the model's charge fit failed at ss_cold, and that
+change was taken back (doc/failures.rst, supply rejection at full scale).
+The transistor rows simulate the C-only extraction of the drawn core
 cutloss_ih_core with the other blocks as schematics. The model rows come from
 the real-number model fitted to block runs at each corner, and the decimator
 rows from logic simulation and the flow. Where a row has five DC inputs, the
@@ -46,9 +47,9 @@ worst is given.
 | function_tt, density_error (five inputs) | at most 0.02 FS | 0.0156 | 0.0078 | 0.0156 | extracted core | met |
 | power (five inputs) | at most 200 uW at tt | 114.2 | 59.6 | 196.4 | extracted core | met |
 | ih_thd | at most -50 dBc | -54.1 | -57.7 | -55.7 | extracted core | met |
-| ih_psrr (steering held both ways) | at least 30 dB (stretch 40) | 50.6 | 52.0 | 49.6 | extracted core | met |
-| ih_psrr_mismatch (10 samples at tt) | at least 30 dB (stretch 40) | 32.1 to 49.9, 4 below 40 | | | extracted core | met, stretch missed in 4 samples |
-| ih_psrr_decided (project stretch row, steering from the comparator) | at least 30 dB | 18.9 to 30.6, 9 below | | | extracted core | stretch, missed |
+| ih_psrr (DAC Gm on REFP and REFN held free of ripple, full-scale input, steering held both ways) | at least 30 dB (stretch 40) | 40.7 | 30.7 | 44.5 | extracted core | met, stretch missed at ss_cold |
+| ih_psrr_mismatch (10 samples at tt, same fixture) | at least 30 dB (stretch 40) | 25.1 to 41.3, 3 below 30 | | | extracted core | pending |
+| ih_psrr_decided (project stretch row: DAC Gm inputs at VCM, signal at zero, steering from the comparator) | at least 30 dB | 18.9 to 30.6, 9 below | | | extracted core | stretch, missed |
 | gm_cm_stability | at least 60 deg | 78.0 | 79.5 | 77.6 | extracted core | met |
 | comparator_delay | at most 10 ns | 1.14 | 2.19 | 0.76 | schematic | met |
 | model_sndr, -6 dBFS | at least 46 dB (stretch 52) | 50.6 | 49.7 | 51.7 | model | met, stretch missed |
@@ -61,13 +62,15 @@ worst is given.
 | clkgen_steering (project row) | at least 0.3 ns | 0.277 | 0.447 | 0.201 | schematic, real next-stage loads | pending |
 
 The pending rows and every other open item are in signoff/pending with their
-best figures and reasons: the gaps of the phase generator with its real loads,
+best figures and reasons: the supply rejection over the mismatch run at a
+full-scale input, the gaps of the phase generator with its real loads,
 the offset over mismatch (make offset, sigma 0.039 FS against 0.01 FS), the
 comparator offset, the crossings on the present cells, the core area
 (6710 um2 against 3000 um2), VRS tracking, the review findings of the phase
 generator, the CPU budget of one modulator run, a differential spur of the
-common-mode sinks' pattern, the ripple of the full scale, and the time step of
-the model's loss run. The datasheet
+common-mode sinks' pattern, the ripple of the full scale (with REFP and REFN
+from cutloss_ref, the supply rejection at a full-scale input falls below 30 dB
+at ss_cold), and the time step of the model's loss run. The datasheet
 (doc/datasheet.rst) gives the same figures with the noise estimate and the
 curves.
 
@@ -106,16 +109,20 @@ Longer runs are make targets outside CI, with their results in doc/:
 ## Simulation time
 
 In the CI run above, one modulator_dc run (288 transistor cycles and the block
-runs that fit the model) took 7.0 to 7.2 minutes of CPU at ff_hot, 8.0 to 8.4
-minutes at tt and 8.3 to 8.9 minutes at ss_cold, eight runs at once, against
-21.6 to 28.1 minutes in the CI run of commit c89768f. The budget is 8 minutes
-for this deck and 5 minutes in the plan, so cpu_budget stays on the pending
-list. The phase generator of hand-sized gates with an RC-timed phi2 gave most
+runs that fit the model) took 10.7 to 12.0 minutes of CPU at ff_hot, 10.0 to
+11.0 minutes at tt and 11.6 to 13.6 minutes at ss_cold, eight runs at once.
+The CI run of commit c0c863f, with the same cells and decks, gave 7.0 to 8.9
+minutes, so with the same decks the figure moved by about a third between
+the two runs; the CI run of commit c89768f gave 21.6 to 28.1 minutes. The budget is 8
+minutes for this deck and 5 minutes in the plan, so cpu_budget stays on the
+pending list. The phase generator of hand-sized gates with an RC-timed phi2 gave most
 of the gain. The step pacer of the deck and why it holds trtol at 1 are in
 doc/simulation.rst, and the accounting by window (`make cpu-profile`) in
 doc/failures.rst. One ih_psrr run (two steerings, two ripple phases, reltol
-5e-5) takes about 12 minutes of CPU. Its 13 runs, the 13 runs of
-ih_psrr_decided and ih_loss at reltol 1e-4 make most of the 42.6 minutes; a
+5e-5, with a second reference on a quiet supply) took 15 to 16 minutes of CPU
+alone on the machine (scratch runs at ss_cold and ff_hot). Its 13 runs, the
+13 runs of ih_psrr_decided and ih_loss at reltol 1e-4 make most of the 64.7
+minutes; a
 reltol of 2e-4 would cost less but still read up to 7 dB high
 (doc/failures.rst, supply rejection over the mismatch run).
 
