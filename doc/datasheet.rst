@@ -69,9 +69,11 @@ phi1 and phiR follow CLK high and CLK low, so the clkgen rows hold only for a
 CLK duty cycle of 45.6 % to 57.7 % at ss_cold (scratch runs of the phase
 generator in its design review).
 
-BS changes on the rise of phi1, a few nanoseconds after the rise of CLK, and is
-stable at the falling CLK edge, where the benches and the decimator read it.
-The decimator registers BS on the rising CLK edge.
+BS changes on the rise of phi1, which follows the rise of CLK, and is stable
+at the falling CLK edge, where the benches read it. The decimator registers BS
+on the rising CLK edge, where BS still holds the bit of the cycle before, so
+its hold margin is the delay from the CLK pin to BS. No run of the project
+gives that delay at any corner.
 
 Operating conditions
 --------------------
