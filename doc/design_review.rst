@@ -660,9 +660,9 @@ ss_cold (Design failures, supply rejection at full scale).
      - Fix or reason for none
      - Covered by
    * - Supply rejection at full scale
-     - With the DAC Gm on REFP and REFN and a full-scale input, samples read 25.1 dB at worst, where the fixture had held both DAC Gm inputs at VCM
+     - At full scale with the DAC Gm on REFP and REFN, samples read 25.1 dB at worst; the fixture held both at VCM
      - serious
-     - Gm sized for matched common-mode currents, MIM across REFP and REFN; not taken, so the row stays pending
+     - Resized Gm cell and REFP - REFN MIM, not taken; row pending
      - ih_psrr, ih_psrr_mismatch
    * - Loop margin at the skewed process corners
      - sf at 1.62 V and -20 C gave 48.4 degrees and fs 57.1 degrees, against 69.3 and 70.3 degrees with the earlier sizes, because of the long mirror. tt, ss_cold, ff_hot and ff at 1.62 V and 100 C keep 66.5 to 75.3 degrees
