@@ -136,8 +136,9 @@ cuts the common-mode supply ripple on the DAC Gm inputs. REFP - REFN still
 carries 0.017 of the supply ripple at 1 MHz at tt and 0.048 at ss_cold (AC
 runs of cutloss_ref, schematic), a ripple of the full scale that ih_psrr
 leaves out. At a full-scale input with REFP and REFN from cutloss_ref, as in
-the modulator, the supply rejection falls below 30 dB at ss_cold, where the
-reference alone gives 26.4 dB; this stays on the pending list. With the DAC
+the modulator, the supply rejection falls below 30 dB at ss_cold. No bench of
+the project runs that case; the reference alone gives 26.4 dB there, and the
+case stays on the pending list. With the DAC
 Gm inputs at VCM, the signal at zero and the steering taken from the
 comparator, the samples read 18.9 dB to 30.6 dB (the project's stretch row
 ih_psrr_decided).
