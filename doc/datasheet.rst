@@ -133,11 +133,13 @@ given. Its mismatch run is at tt only, and its 10 samples read 25.1 dB to
 41.3 dB, 3 of them below the 30 dB limit, so ih_psrr_mismatch stays on the
 pending list. VCM, REFP and REFN are low-pass filtered in the reference, which
 cuts the common-mode supply ripple on the DAC Gm inputs. REFP - REFN still
-carries 0.017 of the supply ripple at 1 MHz at tt and 0.048 at ss_cold (AC
-runs of cutloss_ref, schematic), a ripple of the full scale that ih_psrr
+carries 0.017 of the supply ripple at 1 MHz at tt and 0.048 at ss_cold
+(scratch AC runs of cutloss_ref, schematic, named under reference_ripple in
+the pending list), a ripple of the full scale that ih_psrr
 leaves out. At a full-scale input with REFP and REFN from cutloss_ref, as in
 the modulator, the supply rejection falls below 30 dB at ss_cold. No bench of
-the project runs that case; the reference alone gives 26.4 dB there, and the
+the project runs that case; the reference alone gives 26.4 dB there (the
+same AC run), and the
 case stays on the pending list. With the DAC
 Gm inputs at VCM, the signal at zero and the steering taken from the
 comparator, the samples read 18.9 dB to 30.6 dB (the project's stretch row
@@ -189,8 +191,8 @@ in the same CI run).
 
 The Schreier figure of merit, SNDR + 10 log10(BW/P) with BW = 78.125 kHz, is
 137.7 dB at the worst corner (ff_hot, 51.7 dB and 196.4 uW), 139.0 dB at tt and
-140.9 dB at ss_cold, from the model's SNDR and the transistor power of the
-same CI run.
+140.9 dB at ss_cold, from the model's SNDR and the power of the extracted
+core in the same CI run.
 
 The model runs about 1.3 x 10^5 to 2.6 x 10^5 times faster per cycle than the
 transistor modulator (model_speedup in the same modulator_dc runs, CPU on one

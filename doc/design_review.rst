@@ -660,7 +660,7 @@ ss_cold (Design failures, supply rejection at full scale).
      - Fix or reason for none
      - Covered by
    * - Supply rejection at full scale
-     - At full scale with the DAC Gm on REFP and REFN, samples read 25.1 dB at worst; the fixture held both at VCM
+     - At full scale with the DAC Gm on REFP and REFN, samples read 25.1 dB at worst (CI run of commit 0b87947, extracted core)
      - serious
      - Resized Gm cell and REFP - REFN MIM, not taken; row pending
      - ih_psrr, ih_psrr_mismatch
@@ -672,7 +672,7 @@ ss_cold (Design failures, supply rejection at full scale).
    * - CMI starts up more slowly
      - The larger sinks triple the gate load of CMI. At ss_cold CMI is 0.27 V against 0.72 V when RST falls and within 10 mV after about 1.6 us, so the comment on the tail was wrong
      - minor
-     - Comment corrected at first. In the model bench CMI came within 10 mV only 2.4 us after the ramp and the charge fit failed at ss_cold, so the change was not taken
+     - Comment corrected at first. In the model bench (extracted core) CMI took 2.4 us, so the change was not taken
      - model (model_sndr) at ss_cold
    * - The bench leaves out the reference's own ripple
      - In the modulator REFP - REFN carries 0.0085, 0.0118 and 0.0067 of the supply ripple at 1 MHz at tt, ss_cold and ff_hot with the MIM (41.4 dB, 38.6 dB and 43.5 dB from the reference alone), 0.048 at ss_cold without it

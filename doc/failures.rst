@@ -776,7 +776,8 @@ Attempts, in order:
    so no single group sets it.
 
 The CI run of commit ffb53a7, which held the cells of attempt 4, read ih_psrr
-at 42.3 dB, 32.7 dB and 44.8 dB and the ten samples at 27.6 dB to 42.5 dB, but
+at 42.3 dB, 32.7 dB and 44.8 dB and the ten samples at 27.6 dB to 42.5 dB
+(extracted core), but
 failed model_sndr and model_agreement at ss_cold: the model bench's charge
 fit left 0.95 fC rms against its limit of 3 % of the 13.9 fC DAC charge. The
 larger sinks triple the gate load of CMI, and the common-mode loop, 0.4 MHz
@@ -1076,12 +1077,10 @@ Earlier CI runs
   OPEN for cutloss with only the two clkgen gaps failing and the three
   planted faults caught, SIGNOFF PASS for cutloss_core. ih_psrr then tied
   both DAC Gm inputs to VCM with the signal at zero (50.6 dB, 52.0 dB and
-  49.6 dB, and 32.1 dB at worst over the samples). One modulator_dc run took
+  49.6 dB, and 32.1 dB at worst over the samples, extracted core). One modulator_dc run took
   7.0 to 8.9 minutes of CPU.
 - Commit ffb53a7 (the Gm cell and MIM of attempt 4 under supply rejection at
   full scale): 57.1 minutes of wall time and 419 minutes of CPU in a clean
-  clone with an empty HOME, SIGNOFF FAIL for cutloss. ih_psrr_mismatch (27.6 dB
-  in sample 1) and the two clkgen gaps failed as listed, model_sndr and
-  model_agreement gave no value at ss_cold (charge fit residual 0.95 fC), and
-  refp_wrong_tap could catch nothing because model_sndr failed without it.
-  cutloss_core.toml was not run.
+  clone with an empty HOME, SIGNOFF FAIL for cutloss (its figures and cause
+  under supply rejection at full scale). refp_wrong_tap could catch nothing
+  because model_sndr failed without it, and cutloss_core.toml was not run.
